@@ -1,0 +1,47 @@
+* Two-step calibration by the controller, whole IP on transistors
+.param carrier=2.44e9 iref_27c=10u ref_cm=0.9 ref1_diff=0.316 ref2_diff=0.316
+.param level1_dbm=-12 level2_dbm=-10 final_dbm=-20 load_base=0 load_gain=0
+.include benches/include/ip.spice
+.include benches/include/rf.spice
+.include benches/include/controller.spice
+
+* LEVEL AND REFERENCE FOLLOW CAL_LEVEL, SMALL SIGNAL AFTER CAL_DONE
+brfamp rf_amp 0 v = v(rf_on)*(v(cal_done_a) > {vdd/2} ? {0.4472136*10**(final_dbm/20)} :
++ (v(cal_level_a) > {vdd/2} ? {0.4472136*10**(level2_dbm/20)} : {0.4472136*10**(level1_dbm/20)}))
+vrfon rf_on 0 pwl(0 0 450n 0 460n 1)
+brefp refp_src 0 v = {ref_cm} + (v(cal_level_a) > {vdd/2} ? {ref2_diff/2} : {ref1_diff/2})
+brefn refn_src 0 v = {ref_cm} - (v(cal_level_a) > {vdd/2} ? {ref2_diff/2} : {ref1_diff/2})
+rrefp refp_src refp 1k
+rrefn refn_src refn 1k
+
+* SEQUENCE
+vrst rst_a 0 pwl(0 0 20n 0 20.1n {vdd})
+vpdin pd_in 0 0
+vstart start_a 0 pwl(0 0 32n 0 32.1n {vdd} 52n {vdd} 52.1n 0)
+vload load_a 0 0
+vloopin loop_in_a 0 0
+xbstrobe strobe_a 0 0 vlogic vlogic cmp_clk sky130_fd_sc_hd__buf_2
+
+* END OF RUN
+* The run stops about 40 ns after CAL_DONE, time for the -20 dBm gain to settle.
+rdone cal_done_a done_late 30k
+cdone done_late 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(cal_level_a) v(base0) v(base1) v(base2) v(base3) v(base4)
++ v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(cmp) v(strobe_a)
+stop when v(done_late) > 1.3
+tran 5p 2560n 0 10p
+wrdata calibrate.dat v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(strobe_a)
+
+* CODES IN FORCE AT THE END
+let last = length(time) - 1
+let half = v(vdd)[last]/2
+let base_code = 16*(v(base4)[last] > half) + 8*(v(base3)[last] > half) + 4*(v(base2)[last] > half) + 2*(v(base1)[last] > half) + (v(base0)[last] > half)
+let gain_code = 16*(v(gain4)[last] > half) + 8*(v(gain3)[last] > half) + 4*(v(gain2)[last] > half) + 2*(v(gain1)[last] > half) + (v(gain0)[last] > half)
+echo "base_code = $&base_code"
+echo "gain_code = $&gain_code"
+.endc
+.end

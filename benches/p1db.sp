@@ -1,0 +1,24 @@
+* Output P1dB, loop on and loop off, input stepped 1 dB every 20 ns from -20 dBm
+.param carrier=2.44e9 iref_27c=10u ref_cm=0.9 ref_diff=0.316
+.param base_code=31 gain_code=16
+.param start_dbm=-20 first=10n step=20n steps=24
+.include benches/include/ip.spice
+.include benches/include/fixed_ref.spice
+.include benches/include/rf.spice
+.include benches/include/held_codes.spice
+brfamp rf_amp 0 v = 0.4472136*pow(10, ({start_dbm} + min(floor(max(time - {first}, 0)/{step}), {steps} - 1))/20)
+vloop loop_in 0 {vdd}
+vpd pd_in 0 0
+vclk clk_in 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout_p) v(rfout_n) i(vsupply)
+tran 5p 490n 0 10p
+wrdata p1db_on.dat v(rfout_p) v(rfout_n) i(vsupply)
+alter vloop dc = 0
+tran 5p 490n 0 10p
+wrdata p1db_off.dat v(rfout_p) v(rfout_n) i(vsupply)
+.endc
+.end

@@ -1,0 +1,55 @@
+"""Settling of a node averaged over each carrier period."""
+import numpy as np
+
+from .waveform import WaveformError
+
+
+def period_average(time, value, period, start, stop):
+    """Mean over each whole period from start; returns the periods' centres and means."""
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 2:
+        raise WaveformError("fewer than two periods to average")
+    if start < time[0] - 1e-15 or start + count * period > time[-1] + 1e-15:
+        raise WaveformError("averaging window outside the waveform")
+    edges = start + np.arange(count + 1) * period
+    fine = np.linspace(0.0, 1.0, 33)
+    means = []
+    for left, right in zip(edges[:-1], edges[1:]):
+        grid = left + fine * (right - left)
+        means.append(np.trapezoid(np.interp(grid, time, value), grid) / (right - left))
+    return edges[:-1] + period / 2, np.array(means)
+
+
+def settling_time(centres, means, step_time, before, band_share=0.05, final_periods=8, least=1e-6):
+    """Time from step_time until the averaged value stays within band_share of its change."""
+    after = centres > step_time
+    if after.sum() <= final_periods:
+        raise WaveformError("too few periods after the step")
+    final = np.mean(means[after][-final_periods:])
+    change = final - before
+    if abs(change) < least:
+        raise WaveformError("no change after the step")
+    band = abs(change) * band_share
+    outside = np.nonzero(after & (np.abs(means - final) > band))[0]
+    if outside.size == 0:
+        return 0.0, band, change
+    last = outside[-1]
+    if last + 1 >= len(centres) - final_periods:
+        raise WaveformError("not settled before the final periods")
+    return centres[last + 1] - step_time, band, change
+
+
+def edge(time, value, period, step_time, end_time, lead=5e-9, **options):
+    """Settling of one edge: the level before comes from `lead` seconds ahead of the step."""
+    centres, means = period_average(time, value, period, step_time - lead, end_time)
+    before = np.mean(means[centres < step_time][-4:])
+    settle, band, change = settling_time(centres, means, step_time, before, **options)
+    return settle, band, change
+
+
+def ripple(time, value, period, start, stop):
+    """Peak-to-peak of what is left after subtracting the period average, over [start, stop]."""
+    centres, means = period_average(time, value, period, start, stop)
+    mask = (time >= start) & (time <= centres[-1] + period / 2)
+    residual = value[mask] - np.interp(time[mask], centres, means)
+    return float(residual.max() - residual.min())

@@ -1,0 +1,29 @@
+"""Largest terminal voltage of every MOSFET over a transient."""
+import numpy as np
+
+from .waveform import WaveformError
+
+
+def node_voltage(vectors, node, length):
+    if node in ("0", "gnd"):
+        return np.zeros(length)
+    try:
+        return vectors[f"v({node})"]
+    except KeyError:
+        raise WaveformError(f"node {node} was not saved") from None
+
+
+def worst(devices, vectors, start_time=0.0):
+    """(volts, device, which) of the largest |Vgs|, |Vds| or |Vgd| after start_time."""
+    if not devices:
+        raise WaveformError("no devices")
+    time = vectors["time"]
+    keep = time >= start_time
+    best = (-1.0, "", "")
+    for name, _model, drain, gate, source in devices:
+        d, g, s = (node_voltage(vectors, node, len(time))[keep] for node in (drain, gate, source))
+        for which, value in (("vgs", g - s), ("vds", d - s), ("vgd", g - d)):
+            peak = float(np.max(np.abs(value)))
+            if peak > best[0]:
+                best = (peak, name, which)
+    return best

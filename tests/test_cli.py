@@ -1,0 +1,126 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import cli
+
+F = 2.44e9
+
+
+def write_columns(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as f:
+        f.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            f.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    pairs = [line.split(" = ") for line in out.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+def settle_file(folder, tau_up, tau_down):
+    time = np.linspace(0, 100e-9, 100001)
+    level = np.where(time < 20e-9, 0.0, 0.04 * (1 - np.exp(-(time - 20e-9) / tau_up)))
+    top = 0.04 * (1 - math.exp(-40e-9 / tau_up))
+    level = np.where(time < 60e-9, level, top * np.exp(-(time - 60e-9) / tau_down))
+    node = 0.55 + level + 0.001 * np.sin(4 * math.pi * F * time)
+    write_columns(folder / "settle.dat", ["time", "v(xdut.vfb)"], [time, node])
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_settle_reports_the_slower_edge(tmp_path, monkeypatch, capsys, tau_up, tau_down):
+    settle_file(tmp_path, tau_up, tau_down)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["settle", "--up", "20e-9", "--down", "60e-9"]) == 0
+    result = figures(capsys)
+    assert result["settle_ns"] == pytest.approx(4 * math.log(20), abs=0.5)
+    assert result["rise_ns"] == pytest.approx(tau_up * 1e9 * math.log(20), abs=0.5)
+
+
+def test_missing_run_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["gain"]) == 1
+
+
+def test_gain_from_a_known_output(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 30e-9, 60001)
+    peak = math.sqrt(2 * 100 * 1e-3 * 10 ** (-8 / 10))
+    wave = peak / 2 * np.sin(2 * math.pi * F * time)
+    write_columns(tmp_path / "gain.dat", ["time", "v(rfout_p)", "v(rfout_n)"], [time, wave, -wave])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["gain"]) == 0
+    assert figures(capsys)["gain_db"] == pytest.approx(12.0, abs=0.02)
+
+
+def calibrate_file(folder, done_at):
+    time = np.linspace(0, 600e-9, 300001)
+    amplitude = np.where(time < (done_at or 1.0), 0.05, math.sqrt(2 * 100 * 1e-3 * 10 ** (-8.5 / 10)) / 2)
+    wave = amplitude * np.sin(2 * math.pi * F * time)
+    done = np.where(time >= (done_at or 1.0), 1.8, 0.0)
+    strobe = np.where((time % 50e-9 > 30e-9) & (time % 50e-9 < 40e-9), 1.8, 0.0)
+    write_columns(folder / "calibrate.dat",
+                  ["time", "v(rfout_p)", "v(rfout_n)", "v(cal_done_a)", "v(cal_fail_a)", "v(strobe_a)"],
+                  [time, wave, -wave, done, np.zeros_like(time), strobe])
+
+
+def test_calibrate_gain_after_done(tmp_path, monkeypatch, capsys):
+    calibrate_file(tmp_path, 540e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["calibrate"]) == 0
+    result = figures(capsys)
+    assert result["gain_db"] == pytest.approx(11.5, abs=0.02)
+    assert result["steps"] == 12
+    assert result["done_ns"] == pytest.approx(540, abs=0.1)
+
+
+def test_calibrate_without_done_fails(tmp_path, monkeypatch):
+    calibrate_file(tmp_path, None)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["calibrate"]) == 1
+
+
+def test_logged_figure(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("x\ncompress_input_dbm = -8.25\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.logged("compress_input_dbm") == -8.25
+    (tmp_path / "run.log").write_text("compress_input_dbm = nan-ish\n")
+    with pytest.raises(cli.WaveformError):
+        cli.logged("compress_input_dbm")
+
+
+def p1db_file(path, saturation_dbm, supply_ma):
+    from test_p1db import rapp
+
+    step, first, count = 20e-9, 10e-9, 24
+    time = np.linspace(0, first + count * step, 400001)
+    index = np.clip(((time - first) // step).astype(int), 0, count - 1)
+    levels = -20.0 + index
+    peaks = np.sqrt(2 * 100 * 1e-3 * 10 ** (rapp(levels, saturation_dbm=saturation_dbm) / 10))
+    wave = peaks / 2 * np.sin(2 * math.pi * F * time)
+    current = -1e-3 * (supply_ma + 0.5 * index)
+    write_columns(path, ["time", "v(rfout_p)", "v(rfout_n)", "i(vsupply)"], [time, wave, -wave, current])
+
+
+def test_p1db_extension_and_pae(tmp_path, monkeypatch, capsys):
+    from test_p1db import exact_input_p1db
+
+    p1db_file(tmp_path / "p1db_on.dat", 8.0, 10.0)
+    p1db_file(tmp_path / "p1db_off.dat", 5.0, 9.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert cli.main(["p1db", "--first", "10e-9", "--count", "24"]) == 0
+    result = figures(capsys)
+    on = exact_input_p1db(saturation_dbm=8.0) + 14.0
+    off = exact_input_p1db(saturation_dbm=5.0) + 14.0
+    assert result["p1db_dbm"] == pytest.approx(on, abs=0.1)
+    assert result["extension_db"] == pytest.approx(on - off, abs=0.15)
+    assert result["iq_on_ma"] == pytest.approx(10.0, abs=0.01)
+    assert result["iq_off_ma"] == pytest.approx(9.0, abs=0.01)
+    at_input = on - 14.0
+    supply = 1.8 * 1e-3 * (10.0 + 0.5 * (at_input + 20.0))
+    pae = 100 * 1e-3 * (10 ** (on / 10) - 10 ** (at_input / 10)) / supply
+    assert result["pae_pct"] == pytest.approx(pae, rel=0.05)

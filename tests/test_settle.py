@@ -1,0 +1,52 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import settle
+from measure.waveform import WaveformError
+
+PERIOD = 1 / 2.44e9
+
+
+def stepped(tau_up, tau_down, step=0.05, ripple=0.002, up=20e-9, down=80e-9, stop=140e-9):
+    time = np.linspace(0, stop, 140000)
+    level = np.where(time < up, 0.0, step * (1 - np.exp(-(time - up) / tau_up)))
+    top = step * (1 - math.exp(-(down - up) / tau_up))
+    level = np.where(time < down, level, top * np.exp(-(time - down) / tau_down))
+    return time, 0.6 + level + ripple * np.sin(4 * math.pi * 2.44e9 * time)
+
+
+def test_exponential_edge_under_ripple():
+    time, node = stepped(3e-9, 3e-9)
+    seconds, band, change = settle.edge(time, node, PERIOD, 20e-9, 80e-9)
+    assert seconds == pytest.approx(3e-9 * math.log(20), abs=0.5e-9)
+    assert change == pytest.approx(0.05, rel=0.01)
+    assert band == pytest.approx(0.0025, rel=0.02)
+
+
+def test_falling_edge_and_sign():
+    time, node = stepped(2e-9, 5e-9)
+    seconds, _, change = settle.edge(time, node, PERIOD, 80e-9, 140e-9)
+    assert change < 0
+    assert seconds == pytest.approx(5e-9 * math.log(20), abs=0.5e-9)
+
+
+def test_ripple_is_not_settling():
+    time, node = stepped(3e-9, 3e-9, ripple=0.01)
+    seconds, _, _ = settle.edge(time, node, PERIOD, 20e-9, 80e-9)
+    assert seconds == pytest.approx(3e-9 * math.log(20), abs=0.5e-9)
+    assert settle.ripple(time, node, PERIOD, 60e-9, 80e-9) == pytest.approx(0.02, rel=0.05)
+
+
+def test_no_step_fails():
+    time = np.linspace(0, 100e-9, 10000)
+    with pytest.raises(WaveformError):
+        settle.edge(time, np.full_like(time, 0.6), PERIOD, 20e-9, 80e-9)
+
+
+def test_never_settling_fails():
+    time = np.linspace(0, 100e-9, 100000)
+    node = np.where(time < 20e-9, 0.0, 0.05 * (1 + 0.5 * np.sin(2 * math.pi * 50e6 * time)))
+    with pytest.raises(WaveformError):
+        settle.edge(time, node, PERIOD, 20e-9, 100e-9)
