@@ -1,5 +1,5 @@
 * Two-step calibration by the controller, whole IP on transistors
-.param carrier=2.44e9 iref_27c=10u ref_cm=0.9 ref1_diff=0.316 ref2_diff=0.316
+.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref1_diff=0.316 ref2_diff=0.316
 .param level1_dbm=-12 level2_dbm=-10 final_dbm=-20 load_base=0 load_gain=0
 .include benches/include/ip.spice
 .include benches/include/rf.spice
@@ -33,7 +33,7 @@ set wr_vecnames
 save v(vdd) v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(cal_level_a) v(base0) v(base1) v(base2) v(base3) v(base4)
 + v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(cmp) v(strobe_a)
 stop when v(done_late) > 1.3
-tran 5p 2560n 0 10p
+tran 10p 2560n 0 20p
 wrdata calibrate.dat v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(strobe_a)
 
 * CODES IN FORCE AT THE END

@@ -1,5 +1,5 @@
 * Whole IP with the controller holding loaded codes
-.param carrier=2.44e9 iref_27c=10u ref_cm=0.9 ref_diff=0.316
+.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref_diff=0.316
 .param load_base=31 load_gain=16 low_dbm=-20 high_dbm=-4
 .include benches/include/ip.spice
 .include benches/include/fixed_ref.spice
@@ -22,7 +22,7 @@ vrfamp rf_amp 0 pwl(0 0 150n 0 150.1n {0.4472136*10**(low_dbm/20)} 250n {0.44721
 set wr_singlescale
 set wr_vecnames
 save v(rfout_p) v(rfout_n) i(vpa) v(xdut.vfb) v(xdut.detp) v(xdut.detn) v(cmp) v(pd) v(base0) v(base4) v(gain4) v(loop_en)
-tran 5p 350n 0 10p
+tran 10p 350n 0 20p
 wrdata function.dat v(rfout_p) v(rfout_n) i(vpa) v(xdut.vfb) v(xdut.detp) v(xdut.detn) v(cmp) v(base0) v(base4) v(gain4) v(loop_en)
 .endc
 .end

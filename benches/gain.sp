@@ -1,5 +1,5 @@
 * Small-signal gain at -20 dBm, base code 31, gain code 16, loop on
-.param carrier=2.44e9 iref_27c=10u ref_cm=0.9 ref_diff=0.316
+.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref_diff=0.316
 .param base_code=31 gain_code=16 pin_dbm=-20
 .include benches/include/ip.spice
 .include benches/include/fixed_ref.spice

@@ -1,5 +1,5 @@
 * Output P1dB, loop on and loop off, input stepped 1 dB every 20 ns from -20 dBm
-.param carrier=2.44e9 iref_27c=10u ref_cm=0.9 ref_diff=0.316
+.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref_diff=0.316
 .param base_code=31 gain_code=16
 .param start_dbm=-20 first=10n step=20n steps=24
 .include benches/include/ip.spice
@@ -15,10 +15,10 @@ vclk clk_in 0 0
 set wr_singlescale
 set wr_vecnames
 save v(rfout_p) v(rfout_n) i(vsupply)
-tran 5p 490n 0 10p
+tran 10p 490n 0 20p
 wrdata p1db_on.dat v(rfout_p) v(rfout_n) i(vsupply)
 alter vloop dc = 0
-tran 5p 490n 0 10p
+tran 10p 490n 0 20p
 wrdata p1db_off.dat v(rfout_p) v(rfout_n) i(vsupply)
 .endc
 .end

@@ -1,5 +1,5 @@
 * Edwards-Sinsky mu of the differential two-port, 0.1 to 10 GHz
-.param iref_27c=10u ref_cm=0.9 ref_diff=0.316
+.param iref_27c=10u ref_cm=1.0 ref_diff=0.316
 .param base_code=31 gain_code=16 drive1=1 drive2=0
 .include benches/include/ip.spice
 .include benches/include/fixed_ref.spice

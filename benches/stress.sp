@@ -1,5 +1,5 @@
 * Terminal voltages of every device at 0 dBm input
-.param carrier=2.44e9 iref_27c=10u ref_cm=0.9 ref_diff=0.316
+.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref_diff=0.316
 .param base_code=31 gain_code=16 pin_dbm=0
 .include benches/include/ip.spice
 .include benches/include/fixed_ref.spice

@@ -113,7 +113,7 @@ def settle_bench(args):
 
 def wake_bench(args):
     vectors = read_wrdata(path(args.file))
-    seconds, final = wake.settle_after(column(vectors, "time"), -column(vectors, "i(vpa)"), args.release)
+    seconds, final = wake.settle_after(column(vectors, "time"), column(vectors, "i(vpa)"), args.release)
     show("settle_ns", seconds * 1e9)
     show("final_ma", final * 1e3)
 
@@ -159,7 +159,7 @@ def function_bench(args):
     vectors = read_wrdata(path("function.dat"))
     time, out = differential(vectors)
     half = float(os.environ.get("SIGNOFF_VDD", args.vdd)) / 2
-    stage_ma = -1e3 * float(np.mean(column(vectors, "i(vpa)")[(time > 130e-9) & (time < 150e-9)]))
+    stage_ma = 1e3 * float(np.mean(column(vectors, "i(vpa)")[(time > 130e-9) & (time < 150e-9)]))
     gain_value = rf.gain_db(rf.amplitude(time, out, CARRIER, args.low_end - 8e-9, args.low_end), args.low_dbm)
     vfb = column(vectors, "v(xdut.vfb)")
     lift_mv = 1e3 * (np.mean(vfb[(time > args.high_end - 10e-9) & (time <= args.high_end)])

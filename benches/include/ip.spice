@@ -1,3 +1,5 @@
+.include spice/pa_top.spice
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vpa vdd vddpa 0
