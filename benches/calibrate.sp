@@ -1,6 +1,6 @@
 * Two-step calibration by the controller, whole IP on transistors
-.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref1_diff=0.316 ref2_diff=0.316
-.param level1_dbm=-12 level2_dbm=-10 final_dbm=-20 load_base=0 load_gain=0
+.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref1_diff=0.298 ref2_diff=0.64
+.param level1_dbm=-12 level2_dbm=-5 final_dbm=-20 load_base=0 load_gain=0
 .include benches/include/ip.spice
 .include benches/include/rf.spice
 .include benches/include/controller.spice
@@ -29,8 +29,9 @@ cdone done_late 0 1p
 
 .control
 set wr_singlescale
+set xtrtol=7
 set wr_vecnames
-save v(vdd) v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(cal_level_a) v(base0) v(base1) v(base2) v(base3) v(base4)
+save v(vdd) v(done_late) v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(cal_level_a) v(base0) v(base1) v(base2) v(base3) v(base4)
 + v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(cmp) v(strobe_a)
 stop when v(done_late) > 1.3
 tran 10p 2560n 0 20p
@@ -39,8 +40,8 @@ wrdata calibrate.dat v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(strobe_
 * CODES IN FORCE AT THE END
 let last = length(time) - 1
 let half = v(vdd)[last]/2
-let base_code = 16*(v(base4)[last] > half) + 8*(v(base3)[last] > half) + 4*(v(base2)[last] > half) + 2*(v(base1)[last] > half) + (v(base0)[last] > half)
-let gain_code = 16*(v(gain4)[last] > half) + 8*(v(gain3)[last] > half) + 4*(v(gain2)[last] > half) + 2*(v(gain1)[last] > half) + (v(gain0)[last] > half)
+let base_code = 16*(v(base4)[last] gt half) + 8*(v(base3)[last] gt half) + 4*(v(base2)[last] gt half) + 2*(v(base1)[last] gt half) + (v(base0)[last] gt half)
+let gain_code = 16*(v(gain4)[last] gt half) + 8*(v(gain3)[last] gt half) + 4*(v(gain2)[last] gt half) + 2*(v(gain1)[last] gt half) + (v(gain0)[last] gt half)
 echo "base_code = $&base_code"
 echo "gain_code = $&gain_code"
 .endc

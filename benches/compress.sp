@@ -29,7 +29,9 @@ let level = 7 - gain_ss
 echo "compress_input_dbm = $&level"
 
 * large-signal run at that input
+* The second run must start from a fresh operating point, so reset comes before alter.
 let amp = sqrt(2*100*1e-3*10^(level/10))
+reset
 alter vrfamp dc = $&amp
 tran 5p 30n 0 10p
 wrdata compress_big.dat v(rfout_p) v(rfout_n)

@@ -20,6 +20,7 @@ vrfamp rf_amp 0 pwl(0 0 150n 0 150.1n {0.4472136*10**(low_dbm/20)} 250n {0.44721
 
 .control
 set wr_singlescale
+set xtrtol=7
 set wr_vecnames
 save v(rfout_p) v(rfout_n) i(vpa) v(xdut.vfb) v(xdut.detp) v(xdut.detn) v(cmp) v(pd) v(base0) v(base4) v(gain4) v(loop_en)
 tran 10p 350n 0 20p

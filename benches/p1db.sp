@@ -17,6 +17,8 @@ set wr_vecnames
 save v(rfout_p) v(rfout_n) i(vsupply)
 tran 10p 490n 0 20p
 wrdata p1db_on.dat v(rfout_p) v(rfout_n) i(vsupply)
+* The loop-off run must start from a fresh operating point, so reset comes before alter.
+reset
 alter vloop dc = 0
 tran 10p 490n 0 20p
 wrdata p1db_off.dat v(rfout_p) v(rfout_n) i(vsupply)

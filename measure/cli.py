@@ -123,10 +123,11 @@ def stress_bench(args):
     root = os.getcwd()
     subcircuits, top = netlist.read([path("run.sp")], search=[run_dir(), root])
     devices = netlist.flatten(subcircuits, top)
-    volts, device, which = stress.worst(devices, vectors, args.start)
-    print(f"worst device {device} {which}, {len(devices)} devices probed")
-    show("devices", len(devices))
-    show("vmax_v", volts)
+    volts, device, which = stress.worst(devices, vectors, args.start, args.under)
+    probed = sum(1 for name, *_ in devices if name.startswith(args.under))
+    print(f"worst device {device} {which}, {probed} devices probed under '{args.under}'")
+    show("devices", probed)
+    show("vmax_v", volts, digits=5)
 
 
 def port_currents(vectors):
@@ -249,6 +250,7 @@ def main(argv=None):
     command = commands.add_parser("stress")
     command.add_argument("--file", default="stress.raw")
     command.add_argument("--start", type=float, default=0.0)
+    command.add_argument("--under", default="xdut.")
     command.set_defaults(run=stress_bench)
 
     command = commands.add_parser("stability")

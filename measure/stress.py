@@ -13,10 +13,11 @@ def node_voltage(vectors, node, length):
         raise WaveformError(f"node {node} was not saved") from None
 
 
-def worst(devices, vectors, start_time=0.0):
-    """(volts, device, which) of the largest |Vgs|, |Vds| or |Vgd| after start_time."""
+def worst(devices, vectors, start_time=0.0, under=""):
+    """(volts, device, which) of the largest |Vgs|, |Vds| or |Vgd| after start_time, of devices named under a prefix."""
+    devices = [device for device in devices if device[0].startswith(under)]
     if not devices:
-        raise WaveformError("no devices")
+        raise WaveformError(f"no devices under '{under}'")
     time = vectors["time"]
     keep = time >= start_time
     best = (-1.0, "", "")

@@ -67,3 +67,14 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     with pytest.raises(WaveformError):
         netlist.read([str(tmp_path / "run.sp")])
+
+
+def test_devices_outside_the_prefix_are_left_out(tmp_path):
+    devices = netlist.flatten(*netlist.read([write(tmp_path)]))
+    time = np.linspace(0, 1e-9, 11)
+    vectors = {"time": time, "v(in)": np.zeros(11), "v(out)": np.full(11, 1.0),
+               "v(vdd)": np.full(11, 1.8), "v(xdut.inner)": np.full(11, 0.5),
+               "v(xdut.x1.mid)": np.zeros(11), "v(xdut.x2.mid)": np.zeros(11)}
+    assert stress.worst(devices, vectors, under="xdut.x2.")[1].startswith("xdut.x2.")
+    with pytest.raises(WaveformError):
+        stress.worst(devices, vectors, under="xbench.")
