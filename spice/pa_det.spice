@@ -23,12 +23,12 @@ cw_source source VSS 5f  ; wire estimate
 * LOADS AND FILTER
 xrlp VDD drain_p VSS sky130_fd_pr__res_high_po w=2.85 l=71.66  ; 8.2k, R*K gives about 48 mV/dB at the first trip
 xrln VDD drain_n VSS sky130_fd_pr__res_high_po w=2.85 l=71.66
-xcdp drain_p VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9  ; 0.16 pF, first pole with the load
-xcdn drain_n VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xrfp2 drain_p OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=8.242  ; second pole, 4.88 GHz ripple down 30 times
-xrfn2 drain_n OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=8.242
-xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11  ; 0.24 pF, also absorbs comparator kickback
-xcon OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcdp drain_p VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; 0.13 pF, first pole with the load
+xcdn drain_n VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrfp2 drain_p OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=16.5  ; 7.7k, twice the R and half the C of the second pole keep its ripple and cut the settling
+xrfn2 drain_n OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=16.5
+xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; 0.13 pF, also absorbs comparator kickback
+xcon OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 cw_outp OUTP VSS 5f  ; wire estimate
 cw_outn OUTN VSS 5f  ; wire estimate
 

@@ -12,7 +12,7 @@ bref vdd iref i=10u*v(ptat)
 rref vdd iref 100meg
 vpdin pdin 0 {pdlevel*vdd}
 xpdbuf pdin 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_2
-vclkin clkin 0 pulse(0 {vdd} 10n 0.2n 0.2n 10n 60n)
+vclkin clkin 0 pulse(0 {vdd} 70n 0.2n 0.2n 10n 100n)
 xclkbuf clkin 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
 
 * REFERENCE PINS
@@ -21,8 +21,8 @@ vrefn refn_src 0 {cm-vr}
 rrefp refp_src refp 1k
 rrefn refn_src refn 1k
 
-* OUTPUT SENSE, STEP UP AT 40 NS AND DOWN AT 100 NS, EACH STROBED 30 NS LATER
-vamp amp 0 pwl(0 {alow} 40n {alow} 40.4n {ahigh} 100n {ahigh} 100.4n {alow} 160n {alow})
+* OUTPUT SENSE, STEP UP AT 40 NS AND DOWN AT 140 NS, EACH STROBED 30 NS LATER
+vamp amp 0 pwl(0 {alow} 40n {alow} 40.4n {ahigh} 140n {ahigh} 140.4n {alow} 240n {alow})
 bsp sp 0 v=v(amp)*sin(2*pi*2.44e9*time)
 bsn sn 0 v=-v(amp)*sin(2*pi*2.44e9*time)
 rsp sp rfp 50
@@ -41,26 +41,27 @@ xlreg ireg ireg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 
 .control
 save v(outp) v(outn) v(q) i(vdddet) i(vddcmp)
-tran 10p 160n 0 10p
+tran 10p 240n 0 10p
 let vd = v(outp)-v(outn)
-meas tran high_final avg vd from=82n to=100n
-meas tran low_final avg vd from=142n to=160n
-meas tran high_max max vd from=88n to=100n
-meas tran high_min min vd from=88n to=100n
-meas tran low_max max vd from=148n to=160n
-meas tran low_min min vd from=148n to=160n
+* Final levels are taken 50 ns after each strobe, once its kickback has gone.
+meas tran high_final avg vd from=120n to=140n
+meas tran low_final avg vd from=220n to=240n
+meas tran high_max max vd from=95n to=140n
+meas tran high_min min vd from=95n to=140n
+meas tran low_max max vd from=195n to=240n
+meas tran low_min min vd from=195n to=240n
 meas tran high_at_strobe find vd at=70n
-meas tran low_at_strobe find vd at=130n
+meas tran low_at_strobe find vd at=170n
 meas tran kick_max max vd from=70n to=82n
 let rise_err = abs(vd-high_final)
 let fall_err = abs(vd-low_final)
 meas tran rise_last when rise_err=2m cross=last from=40n to=69.9n
-meas tran fall_last when fall_err=2m cross=last from=100n to=129.9n
+meas tran fall_last when fall_err=2m cross=last from=140n to=169.9n
 meas tran q_high find v(q) at=78n
-meas tran q_low find v(q) at=138n
+meas tran q_low find v(q) at=178n
 let ripple_mv = 1000*max(high_max-high_min, low_max-low_min)
 let rise_settle_ns = 1e9*(rise_last-40n)
-let fall_settle_ns = 1e9*(fall_last-100n)
+let fall_settle_ns = 1e9*(fall_last-140n)
 let rise_residual_mv = 1000*(high_at_strobe-high_final)
 let fall_residual_mv = 1000*(low_at_strobe-low_final)
 let step_mv = 1000*(high_final-low_final)
@@ -74,8 +75,8 @@ echo "rise_residual_mv = $&rise_residual_mv"
 echo "fall_residual_mv = $&fall_residual_mv"
 echo "kickback_mv = $&kick_mv"
 echo "decisions_ok = $&decisions_ok"
-meas tran idd_det avg i(vdddet) from=40n to=160n
-meas tran idd_cmp avg i(vddcmp) from=40n to=160n
+meas tran idd_det avg i(vdddet) from=40n to=240n
+meas tran idd_cmp avg i(vddcmp) from=40n to=240n
 let det_ua = -1e6*idd_det
 let cmp_ua = -1e6*idd_cmp
 echo "det_supply_ua = $&det_ua"

@@ -44,12 +44,12 @@ let firstamp = vector(5)
 let firstvd = vector(5)
 foreach pass 1 2
 if $pass = 2
-alterparam vr=0.2828
-alterparam a0=0.36
-alterparam a1=0.385
-alterparam a2=0.41
-alterparam a3=0.435
-alterparam a4=0.46
+alterparam vr=0.358
+alterparam a0=0.50
+alterparam a1=0.53
+alterparam a2=0.562
+alterparam a3=0.595
+alterparam a4=0.63
 reset
 end
 tran 20p 200n 0 20p
