@@ -21,56 +21,81 @@ xrcas VDD VCAS VSS sky130_fd_pr__res_high_po w=1 l=15  ; 5 kohm
 xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 200 fF bypass
 
 * REPLICA AND VFB FILTER
-* The loop current enters at VFB and reaches the replica through the filter resistor, which lifts
-* VFB by its drop on top of the replica's own rise.
+* The loop current enters at VFB and lifts it through the replica's own 1/gm and a small series
+* resistor. The gates load VFB with about 0.8 pF besides the ripple capacitor, so the resistance is
+* kept low and the loop current high to hold this pole near 3 ns.
+* A 600 fF capacitor here resonates with the secondary's leakage inductance near 4.88 GHz and
+* raises the ripple, so the capacitor is sized to put that resonance well below.
 xmr CR IQ VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; two output fingers, 1:25
 xmrc IQ VCAS CR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; two cascode fingers, 1:25
-xrf IQ VFB VSS sky130_fd_pr__res_high_po w=1 l=6  ; 2.2 kohm, also the lift per loop current
-xcf VFB VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17  ; 600 fF, 1.3 ns with the filter resistor
+xrf IQ VFB VSS sky130_fd_pr__res_high_po w=2 l=0.6  ; 0.1 kohm, keeps VFB a node apart from the IQ pin
+xcf VFB VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  ; 2.5 pF ripple filter
 
 * SENSE BIAS
 xmsb ISENSE ISENSE VSN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; replica of one sense pair
-xmsn VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gm/ID 12 at 10 uA
-xmks SS VSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 10 uA sense sink
-xmkr SR VSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 10 uA reference sink
+xmsn VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  ; two 1 um units at 10 uA, gm/ID 12
+xmks SS VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  ; 20 uA sense sink
+xmkr SR VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  ; 20 uA reference sink
 
 * SENSE PAIR
 xccp GP GSP sky130_fd_pr__cap_mim_m3_1 w=3 l=3  ; 20 fF
 xccn GN GSN sky130_fd_pr__cap_mim_m3_1 w=3 l=3  ; 20 fF
 xrsp ISENSE GSP VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
 xrsn ISENSE GSN VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
-xmsp VDD GSP SS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA, near weak inversion
-xmsm VDD GSN SS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA, near weak inversion
-xcss SS VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17  ; 600 fF rectifier filter, 2 ns
+xmsp VDD GSP SS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA, moderate inversion
+xmsm VDD GSN SS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA, moderate inversion
+xcss SS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; 300 fF, 65 mV/ns droop at 20 uA
 
 * REFERENCE PAIR
 xmfp VDD ISENSE SR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sense pair
 xmfm VDD ISENSE SR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sense pair
-xcsr SR VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17  ; matches the sense filter
+xcsr SR VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; matches the sense filter
 
 * TRANSCONDUCTOR
-xmta NX SS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; weak inversion at 16 uA
-xmtb PB SR TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; weak inversion at 16 uA
+xmta NA SS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; weak inversion at 16 uA
+xmtb NY SR TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; weak inversion at 16 uA
 xmen TAIL LOOP_EN TE VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; loop enable
 xmg1 TE IGAIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; tail, 1:1
 xmg0 IGAIN IGAIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; IGAIN receiver
-xmg2 DZ IGAIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; dead zone, IGAIN/3
 
-* ONE-WAY MIRROR
-* The excess of the sense side over the reference side and the dead zone is the only current that
-* reaches the replica, so the loop adds nothing without RF whatever the code.
-xpb0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; reference-side current
-xpb1 NX PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; 1:1
-xpz0 DZ DZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; dead-zone current
-xpz1 NX DZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1:1
-xpd0 NX NX VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; excess only
-xpd1 VFB NX VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; 1:1, at most 2/3 IGAIN into the replica
+* SENSE-SIDE MIRROR
+* A standing 5 uA keeps this mirror out of weak inversion at low gain codes. It is taken off again at NY.
+xpa0 NA NA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; sense-side current plus standing
+xpa1 NY NA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; 1:1
+xmka NA VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 5 uA standing
+xmky NY VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 5 uA standing taken off
+xmg2 NY IGAIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; dead zone, IGAIN/3
+
+* CLASS-AB RECTIFIER
+* NY takes the sense side less the reference side and the dead zone. The diode takes the excess and
+* the follower supplies any shortfall, so NY moves only by gate-source drops and never cuts off.
+* Both carry 1 uA at the crossover, which leaves about 0.1 uA in the diode inside the dead zone.
+xny0 NY NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 uA/um at the crossover
+xdmp VDD VB NY VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; shortfall follower
+xvb1 VB VB VBM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74  ; replica of the follower, 1 uA/um
+xvb0 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74  ; replica of the diode, 1 uA/um
+xmkq PQ VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 5 uA replica current
+xpq0 PQ PQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpq1 VB PQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1:1
+xcvb VB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; 50 fF holds the follower gate
+
+* OUTPUT MIRROR
+xny1 NO NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1:1 of the rectified current
+xpo0 NO NO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; rectified current plus standing
+xpo1 VFB NO VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  ; 1:6
+xmko NO VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 5 uA standing
+xmkf VFB VSN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  ; 30 uA standing taken off
 
 * POWER-DOWN
-xqiq IQ PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; clamp
-xqig IGAIN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
-xqis ISENSE PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
-xqsn VSN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
+* The clamp gates hang on a filtered copy of PD, so the RF that their gate-drain capacitance picks up
+* from the bias nodes goes to VSS here instead of onto the shared PD net.
+xrpd PD PD_FILTERED VSS sky130_fd_pr__res_high_po w=1 l=60  ; 20 kohm
+xcpd PD_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 200 fF, 4 ns
+xqiq IQ PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; clamp
+xqig IGAIN PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
+xqis ISENSE PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
+xqsn VSN PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
+xqvb VB PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
 
 * WIRE LOADS
 cwdp DP VSS 15f  ; wire estimate

@@ -4,8 +4,8 @@ path_chain: driver, interstage, output stage and output transformer at one input
 .param f0=2.44g vemf={sqrt(2*1e-3*10**(pin/10)*100)}
 
 * TRANSFORMERS, AS INSTANCED IN PA_TOP
-.param int_lp=4.5n int_ls=9.5n int_cp=2.09 int_cs=2.09
-.param out_lp=2.85n out_ls=2.85n out_cp=17.56 out_cs=11.03
+.param int_lp=4.0n int_ls=8.5n int_cp=2.09 int_cs=2.09
+.param out_lp=2.85n out_ls=2.85n out_cp=14.0 out_cs=11.03
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}

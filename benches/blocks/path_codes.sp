@@ -1,0 +1,79 @@
+path_codes: small-signal gain at 2.44 GHz against the base code
+
+.param code=31 gcode=16 nbase=16 loop=1 pin=-20
+.param f0=2.44g vemf={sqrt(2*1e-3*10**(pin/10)*100)}
+
+* TRANSFORMERS, AS INSTANCED IN PA_TOP
+.param int_lp=4.0n int_ls=8.5n int_cp=2.09 int_cs=2.09
+.param out_lp=2.85n out_ls=2.85n out_cp=14.0 out_cs=11.03
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vlp loop_en 0 {loop*vdd}
+
+* BIAS CURRENTS
+* Ideal sources stand in for the bias block here, PTAT like the reference they mirror.
+bbase vdd ibase i={(nbase+code)*2u*(temper+273.15)/300.15}
+bgain vdd igain i={gcode*2u*(temper+273.15)/300.15}
+biq vdd iq i={140u*(temper+273.15)/300.15}
+bsen vdd isense i={10u*(temper+273.15)/300.15}
+breg vdd ireg i={10u*(temper+273.15)/300.15}
+
+* SOURCE
+vsp sp 0 dc 0 ac 1
+vsn sn 0 dc 0 ac 1 180
+rsp sp rfin_p 50
+rsn sn rfin_n 50
+
+* PATH
+xdrv vdd 0 rfin_p rfin_n drvp drvn vct ibase ireg pd pa_drv
+xint drvp drvn vct gp gn vfb pa_xfmr lp={int_lp} ls={int_ls} cpw={int_cp} cpl={int_cp} csw={int_cs} csl={int_cs}
+xcore vdd 0 gp gn vfb dp dn iq isense igain loop_en pd pa_core
+xout dp dn vdd rfout_p rfout_n 0 pa_xfmr lp={out_lp} ls={out_ls} cpw={out_cp} cpl={out_cp} csw={out_cs} csl={out_cs}
+rload rfout_p rfout_n 100
+
+* WIRE LOADS
+cwdp drvp 0 25f
+cwdn drvn 0 25f
+cwgp gp 0 25f
+cwgn gn 0 25f
+cwop dp 0 30f
+cwon dn 0 30f
+cwrp rfout_p 0 40f
+cwrn rfout_n 0 40f
+
+.options method=gear
+.control
+set num_threads=1
+let k = 0
+let first = 0
+let last = 0
+let widest = 0
+let before = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  ac lin 3 2.43g 2.45g
+  let g = db(v(rfout_p) - v(rfout_n))
+  let now = g[1]
+  echo "code $&k gain $&now"
+  if k = 0
+    let first = now
+  else
+    if now - before > widest
+      let widest = now - before
+    end
+  end
+  let before = now
+  destroy all
+  let k = k + 1
+end
+let last = before
+let span = last - first
+echo "gain_code0_db = $&first"
+echo "gain_code31_db = $&last"
+echo "span_db = $&span"
+echo "largest_step_db = $&widest"
+.endc
+.end
