@@ -1,0 +1,129 @@
+# Design notes
+
+Each entry is a design failure met while building the IP, with its cause and the fix. Figures name
+the bench and corner that showed them. Runs are schematic simulations unless stated.
+
+## Signal path
+
+- **Output stage compressed 0.65 dB at 0 dBm output** (block chain bench, tt). A 75 um pair at
+  48 uA/um has a negative third-order term there. Widening the pair to 250 um (14 uA/um, just under
+  the zero crossing of that term) brought it to 0.10 dB.
+- **Interstage detuned 0.8 to 0.9 dB at ss_hot** (block chain bench). 50 fF of secondary MIM with a
+  high-Q load moved the tank by the MIM's 11% corner shift. We cut the MIM to about 10 fF and tune with
+  inductance and device capacitance, which leaves 0.07 dB or less.
+- **Base codes spanned only 3.6 dB** (block chain bench, tt). With the driver at gm/ID 8 to 12 its gain
+  follows current only about as I^0.5, so the 2.4:1 current span of the plan was not enough. The
+  offset went from 16 to 12 units, which gives 5.6 dB.
+- **Loop lift of 10 to 16 mV gave only +1 dB of P1dB** (block P1dB bench, tt). Bounding the lift by
+  IGAIN into the replica alone capped it. The loop current now enters at VFB and reaches the replica
+  through the 2.2 kohm filter resistor, so the resistor's drop adds to the lift. P1dB rose by 3 dB.
+- **VCT from the PTAT current into a poly resistor would swing 0.56 to 1.11 V over corners** (hand
+  estimate, not simulated). VCT now stacks two gate-source drops and a small resistor drop, and stays
+  within 0.74 to 0.83 V where measured.
+
+- **Cascode Vds reached 2.25 V at ff_cold with 0 dBm input** (whole-IP stress bench). The drain
+  swung from 0.35 to 3.49 V while the cascode gate sat at VDD. Each cascode gate now sits on its own
+  capacitive divider (MIM from its drain, MIM to ground, DC from VDD through a poly resistor) and
+  follows about a sixth of the drain swing, which brings the cascode to 1.72 V. The divider's
+  capacitance detuned both tanks by about 2 dB, so both transformers were retuned (interstage
+  4.0 nH and 8.5 nH halves, output primary MIM 14 x 14 um).
+- **2.1 dB of gain expansion at the 7 dBm input** (whole-IP compress bench, tt). Most of it was the
+  bench: its second transient started from the first run's inductor state, which kicked VFB to 0.07 V.
+  The deck now resets before it alters the level. The rest came from a 1.5:1 loop output mirror, now
+  1:1.
+- **Loop settling of 32 ns** (whole-IP settle bench, tt). The one-way mirror node collapsed to VDD in
+  the dead zone and had to slew back near threshold, and 1.2 pF filters added to it. The filters went
+  to 600 fF, which gave 19.4 ns at tt. The settle deck also stepped to -10 dBm, where the loop sits at
+  its dead-zone edge and VFB moves only 3 mV. It now steps to -6 dBm, 3 dB below the loop-on input
+  P1dB at tt.
+
+- **Loop settling of 22.25 ns at ss_cold** (whole-IP settle bench). The one-way mirror node still sat
+  at VDD inside the dead zone. A rectifier node that never cuts off replaced it: the sense side reaches
+  it through a pfet mirror with a standing 5 uA, the reference pair and the dead zone (a third of
+  IGAIN) are taken from it, and a diode and an lvt follower, biased about 1 uA at the crossover, take
+  the excess or the shortfall. Settling is now 10.4 to 14.1 ns over the four corners.
+- **VFB pole of about 4.8 ns** once the mirror was fixed (whole-IP settle bench). The 2.2 kohm series
+  resistor is now 0.1 kohm and the output mirror scales 1:6 into VFB.
+- **VFB ripple of 27 to 43 mV** (whole-IP settle bench). A 600 fF VFB filter resonated with the
+  secondary's leakage inductance near 4.88 GHz. It is now 2.5 pF, which leaves 2.8 to 5.6 mV peak to
+  peak. That is still 10 to 24 times a quarter of the 5% band, so the ripple guideline of the design
+  review is not met.
+- **No-RF offset from the first rectifier** (whole-IP gain bench, ff_cold). A 2 uA crossover left
+  0.4 uA in the diode, 3 mV of VFB and a 0.06 dB gain step between loop on and off. A 1 uA crossover
+  brings it to 0.2 mV and 0.02 dB.
+- **Power-down pin rippled 1.2 mV at 0 dBm input** (whole-IP stress bench, ff_cold). The clamps on
+  RF-carrying nodes coupled the carrier onto PD through their gate-drain capacitance, which pushed the
+  inverters on PD past 1.98 V. Every clamp gate now sits on a filtered copy of PD (20 kohm, 200 fF),
+  and the pin ripples 0.05 mV.
+- **VREG pin 33 mV below VDD at ss_cold** (block chain bench), so the bias block's output pfet had no
+  headroom. The pin now lands in an nfet diode near 0.8 V and the current is turned round inside the
+  driver block into the replica stack. The follower is 1000 um wide and VCT sits at 0.65 to 0.69 V.
+- **12 dB point below base code 2 at ss_hot and ff_cold** (whole-IP gain bench over codes). A 1 kohm
+  high-po driver load cut the driver's own spread but widened the whole path's to 2.6 dB, because the
+  generic-poly load partly cancels the output stage's corner trend. The load is now 325 ohm generic
+  poly, which moves the whole curve down by about 1.5 dB and puts the 12 dB point at codes 8 to 21.
+- **Gain changes by 0.24 to 0.34 dB between -20 and -12 dBm at the 12 dB code** (block chain bench,
+  loop off), against 0.2 dB. It is the output stage compressing at 0 dBm output. Lower and higher
+  current density, 20% more current and a doubled drain load all left it at 0.2 to 0.45 dB. This is
+  still open.
+
+## Detector and comparator
+
+- **Detector lost saturation at ss_hot** (detcmp_transfer). With a 200 uA PTAT tail the output fell
+  to 0.58 V and the slope to 30 mV/dB, because the drop scales with the tail current, which rises when
+  hot, while the device gain falls. The tail is now 16 times IBIAS and the reference common mode
+  1.0 V, which gives 42 mV/dB at ss_hot.
+- **A constant-overdrive tail spread 113 to 220 uA over corners** (detcmp_transfer), wider than a
+  plain mirror. It was dropped.
+- **Comparator hysteresis of +-6.3 mV at a 100 MHz strobe** (detcmp_compare). The SR latch loaded the
+  StrongARM outputs unevenly depending on its state. Inverters now buffer the outputs into a NOR
+  latch, and the hysteresis is 0.1 mV.
+- **4.88 GHz ripple of 7 to 9 mV on a single-pole detector filter** (detcmp_settle). A second RC
+  section brings it to about 0.2 mV.
+
+- **StrongARM precharge nodes rose 0.8 mV above VDD at full drive** (whole-IP stress bench,
+  ff_cold). Ripple on the detector outputs coupled through the input pair's gate-drain capacitance into
+  nodes held by 1 um precharge pfets, so those pfets saw more than the 1.98 V limit. The precharge
+  pfets are now 8 um wide, which cuts the overshoot to about 0.12 mV. Capacitors on those nodes were
+  tried and removed, because they slowed integration at a 0.75 V input common mode and gave wrong
+  decisions.
+- **Detector settling of 29.9 ns at ss_cold** (detcmp_settle), against the 30 ns between a code
+  change and the strobe. The second filter resistor doubled and the capacitors shrank, which cuts the
+  slow time constant from about 5.8 to 4 ns. Part of the old figure was the bench, whose final-level
+  window followed a strobe and took its kickback.
+
+- **Stress row at ff_cold: 1.98009 V on the comparator's precharge pfet** (whole-IP stress bench,
+  0 dBm input, VDD 1.98 V). Every device that sits across the rails is at the limit, so any carrier
+  ripple on a rail-level node breaks it. Three attempts are recorded. (1) Precharge pfets widened from
+  1 to 8 um: the overshoot fell from 0.8 to 0.12 mV. (2) Power-down clamps in the driver and core moved
+  to a filtered PD: the PD pin's ripple fell from 1.2 to 0.05 mV, which cleared the inverters on PD.
+  (3) A 10 kohm and 50 fF filter at the comparator inputs: the overshoot fell only to 0.088 mV, so most
+  of the coupling takes another path, and the filter added 5 ns to the detector and comparator
+  settling at ss_cold. It was taken out again. The row stays open at 1.9801 V.
+
+## Bias
+
+- **Bias outputs woke in 68 to 107 ns** (bias_wake). Charge from the cascode line dumped onto a small
+  cascode-bias node, and channel charge kicked the mirror gate. A 3.2 pF decap on the cascode bias and
+  a 40 uA reference branch bring it to 20 to 24 ns.
+- **6% mirror-ratio error** (bias_dc). A single wide finger did not match narrow ones because the
+  kit's models are binned by width. Every ratio is now made of identical fingers.
+- **1.9% output error over the compliance range** (bias_dc). Cascodes of L = 0.15 um had too little
+  output resistance. L = 0.5 um gives 0.7%.
+
+## Current DAC
+
+- **Code steps settled to only 0.44 LSB in 35 ns** (idac_codes, tt). Cells switched fully off fell
+  into triode, and their channel charge kicked the pfet gate line by 39 mV. Each cell now steers its
+  current to IOUT or to VSS, at the cost of the current of the unselected units.
+- **Wake-up took 77 ns at ff and 85 C** (idac_codes). The gate line moved about 80 mV at power-down and
+  the 10 uA reference recovered it slowly. The unit went from 8 to 4 um and the reference to 20 uA.
+- **Wake-up took 124 ns after a 49 us power-down at ff and 85 C** (scratch run of idac_codes). The
+  reference's pfet switch leaked onto the held gate. That switch is now an nfet, which sits at about
+  -0.5 V gate-source when off, and the other power-down switches use L = 1 um.
+
+## Benches
+
+- **Whole-IP decks with the controller ran at half the speed of the others.** ngspice lowers trtol to 1
+  for the whole circuit once an XSPICE device is present. The function and calibrate decks set
+  xtrtol to 7, the default of every other deck, which halved the function bench's time.
