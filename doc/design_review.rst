@@ -50,7 +50,8 @@ yet, the row says so and the part stands in ``signoff/pending``.
      - Settle on VFB averaged over each carrier period, band from the step, ripple under a quarter
        of the band, and the two slowest poles budgeted together.
      - ``settle`` bench with ``measure/settle.py`` and its tests (exponential under ripple, both
-       edges, a node that never settles, no step).
+       edges, a node that never settles, no step). The bench prints the raw ripple, which is still
+       several times a quarter of the band, so that part stands in ``signoff/pending``.
    * - R5
      - The gain DAC biased the sense pair, but a square-law rectifier's output does not depend on its
        bias. Loop strength moved only 1.1 to 1.65 times over the code range.
@@ -109,10 +110,11 @@ yet, the row says so and the part stands in ``signoff/pending``.
        ff_cold while the model, with AM-AM of the output stage only, still passed.
      - blocks calibration at ff_cold
      - The 0.2 dB limit between -12 and -20 dBm applies to driver and output stage together. The
-       driver runs with more overdrive and the base DAC's offset is lowered to widen its current
-       ratio. The model must carry the driver's AM-AM at the found code.
-     - Driver gain at -20 and -12 dBm from ``benches/blocks`` at tt. The model's term comes with the
-       model (pending).
+       driver runs at gm/ID near 11 with a 325 ohm generic-poly load, and the base DAC's offset is 16
+       units. The model must carry the driver's and the output stage's AM-AM at the found code.
+     - Block chain bench (``benches/blocks/path_chain.sp``) at the 12 dB code of each corner: driver
+       and output stage together change gain by 0.24 to 0.34 dB, mostly in the output stage, so the
+       case is still open and stands in ``signoff/pending``. The model's term comes with the model.
    * - S2
      - PD falls and CAL_START follows a cycle later. The search strobes while the path is still
        waking, reads "not reached" and steps the base code about 2 dB high, then holds it.

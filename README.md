@@ -28,7 +28,36 @@ RFIN_P/N --> pa_drv ===> interstage ===> pa_core: output pair + cascodes ===> ou
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/pa.toml` of 2026-12-21 (started 21:25
+UTC) on the schematic netlists, with estimated wire loads. No layout is drawn yet, so no figure is
+from an extracted layout, and the model is not built yet, so no figure is from the model. The worst
+corner is named; `doc/datasheet.md` has every corner.
+
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Small-signal gain at -20 dBm | >= 12 dB | 12.96 dB | ss_cold | schematic | met |
+| Compression at 6 dBm output | <= 1 dB | 0.86 dB | ff_cold | schematic | met |
+| Output P1dB, loop on | >= 6 dBm | 11.8 dBm | tt | schematic | met |
+| P1dB above loop off | >= 2 dB | 5.15 dB | tt | schematic | met |
+| PAE at P1dB (stretch) | >= 20 % | 24.5 % | tt | schematic | met |
+| Supply current, mid codes | <= 13 mA | 10.85 mA | tt | schematic | met |
+| Device stress at 0 dBm input | <= 1.98 V | 1.9801 V | ff_cold | schematic | open |
+| Stability, least mu 0.1 to 10 GHz | >= 1 | 1.04 | ss_cold | schematic | met |
+| Loop settling, worst edge | <= 20 ns | 14.5 ns | ss_cold | schematic | met |
+| Wake-up to 2% | <= 500 ns | 43.4 ns | ss_cold | schematic | met |
+| Whole IP with loaded codes | 1 | 1 | all four | schematic | met |
+| Gain after calibration | 11 to 13 dB | 12.19 dB | tt | schematic | met |
+| Model gain against extracted core, calibrated gain and expansion | | | | model | not built |
+| Controller bench, reset test and flow | | | | | not built |
+
+The stress row misses by 0.1 mV on devices that sit across the 1.98 V rails at ff_cold, where carrier
+ripple lifts a precharged node just above VDD. Everything that is open stands in `signoff/pending`
+with its reason, and `doc/design_notes.md` records the attempts.
+
+![Gain against output power, loop on and off](doc/p1db_tt.png)
+
+The plot is made by `scripts/plot_p1db.py` from the p1db bench's files of a `signoff sim` run at tt
+on the same netlists (2026-12-21, schematic).
 
 ## Using it
 
