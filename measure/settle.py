@@ -39,9 +39,9 @@ def settling_time(centres, means, step_time, before, band_share=0.05, final_peri
     return centres[last + 1] - step_time, band, change
 
 
-def edge(time, value, period, step_time, end_time, lead=5e-9, **options):
-    """Settling of one edge: the level before comes from `lead` seconds ahead of the step."""
-    centres, means = period_average(time, value, period, step_time - lead, end_time)
+def edge(time, value, period, step_time, end_time, ahead=5e-9, **options):
+    """Settling of one edge: the level before comes from `ahead` seconds before the step."""
+    centres, means = period_average(time, value, period, step_time - ahead, end_time)
     before = np.mean(means[centres < step_time][-4:])
     settle, band, change = settling_time(centres, means, step_time, before, **options)
     return settle, band, change
