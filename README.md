@@ -22,8 +22,11 @@ RFIN_P/N --> pa_drv ===> interstage ===> pa_core: output pair + cascodes ===> ou
                              REFP/REFN ---> pa_det <--------------------------------------+
                                               |
                                            pa_cmp ---- CMP ----> pa_ctrl (SystemVerilog)
-                                                                   |
-                                          BASE_CODE, GAIN_CODE, LOOP_EN, CAL_LEVEL <--+
+                                              ^                      |
+                                              +------ CMP_CLK -------+--> BASE_CODE to the base DAC
+                                                                     +--> GAIN_CODE to the gain DAC
+                                                                     +--> LOOP_EN to pa_core
+                                                                     +--> CAL_LEVEL, CAL_DONE, CAL_FAIL
 ```
 
 ## Results
