@@ -124,7 +124,7 @@ def stress_bench(args):
     subcircuits, top = netlist.read([path("run.sp")], search=[run_dir(), root])
     devices = netlist.flatten(subcircuits, top)
     volts, device, which = stress.worst(devices, vectors, args.start, args.under)
-    probed = sum(1 for name, *_ in devices if name.startswith(args.under))
+    probed = len(stress.named_under(devices, args.under))
     print(f"worst device {device} {which}, {probed} devices probed under '{args.under}'")
     show("devices", probed)
     show("vmax_v", volts, digits=5)

@@ -13,9 +13,13 @@ def node_voltage(vectors, node, length):
         raise WaveformError(f"node {node} was not saved") from None
 
 
+def named_under(devices, prefix):
+    return [device for device in devices if device[0].startswith(prefix)]
+
+
 def worst(devices, vectors, start_time=0.0, under=""):
     """(volts, device, which) of the largest |Vgs|, |Vds| or |Vgd| after start_time, of devices named under a prefix."""
-    devices = [device for device in devices if device[0].startswith(under)]
+    devices = named_under(devices, under)
     if not devices:
         raise WaveformError(f"no devices under '{under}'")
     time = vectors["time"]
