@@ -1,4 +1,4 @@
-* Edwards-Sinsky mu of the differential two-port, 0.1 to 10 GHz
+* Edwards-Sinsky mu of the differential two-port, 0.1 to 40 GHz
 .param iref_27c=10u ref_cm=1.0 ref_diff=0.316
 .param base_code=31 gain_code=16 drive1=1 drive2=0
 .include benches/include/ip.spice
@@ -15,7 +15,7 @@ vclk clk_in 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 40 0.1g 10g
+ac dec 40 0.1g 40g
 let re1p = real(i(vp1p))
 let im1p = imag(i(vp1p))
 let re1n = real(i(vp1n))
@@ -30,7 +30,7 @@ alter vp1n acmag = 0
 alter vp2p acmag = 0.5
 alter vp2n acmag = 0.5
 alter vp2n acphase = 180
-ac dec 40 0.1g 10g
+ac dec 40 0.1g 40g
 let re1p = real(i(vp1p))
 let im1p = imag(i(vp1p))
 let re1n = real(i(vp1n))

@@ -103,12 +103,15 @@ def settle_bench(args):
     rise, band_up, change_up = settle.edge(time, node, period, args.up, args.down)
     fall, band_down, change_down = settle.edge(time, node, period, args.down, time[-1])
     ripple = settle.ripple(time, node, period, args.down - 10e-9, args.down)
+    overshoot = max(settle.overshoot(time, node, period, args.up, args.down),
+                    settle.overshoot(time, node, period, args.down, time[-1]))
     show("rise_ns", rise * 1e9)
     show("fall_ns", fall * 1e9)
     show("settle_ns", max(rise, fall) * 1e9)
     show("step_mv", change_up * 1e3)
     show("band_mv", min(band_up, band_down) * 1e3)
     show("ripple_mv", ripple * 1e3)
+    show("overshoot_pct", overshoot * 100)
 
 
 def wake_bench(args):
@@ -130,22 +133,28 @@ def stress_bench(args):
     show("vmax_v", volts, digits=5)
 
 
-def port_currents(vectors):
+# Differential ports are driven +-1/2 V and take half the difference of the pin currents, so
+# Z0 is 100 ohm. Even-mode ports are driven 1 V on both pins and take the sum, so Z0 is the two
+# 50 ohm halves in parallel.
+PORT_IMPEDANCE = {"differential": 100.0, "common": 25.0}
+
+
+def port_currents(vectors, mode="differential"):
     frequency = column(vectors, "frequency")
     currents = []
     for port in (1, 2):
         plus = column(vectors, f"re{port}p") + 1j * column(vectors, f"im{port}p")
         minus = column(vectors, f"re{port}n") + 1j * column(vectors, f"im{port}n")
-        currents.append(-(plus - minus) / 2)
+        currents.append(-(plus - minus) / 2 if mode == "differential" else -(plus + minus))
     return frequency, currents
 
 
 def stability_bench(args):
-    frequency, (i11, i21) = port_currents(read_wrdata(path("stab1.dat")))
-    frequency_2, (i12, i22) = port_currents(read_wrdata(path("stab2.dat")))
+    frequency, (i11, i21) = port_currents(read_wrdata(path(args.files[0])), args.mode)
+    frequency_2, (i12, i22) = port_currents(read_wrdata(path(args.files[1])), args.mode)
     if not np.allclose(frequency, frequency_2):
         raise WaveformError("the two port runs have other frequencies")
-    s = stability.s_from_y(i11, i12, i21, i22, 100.0)
+    s = stability.s_from_y(i11, i12, i21, i22, PORT_IMPEDANCE[args.mode])
     value, at = stability.worst(frequency, stability.mu(*s))
     show("mu_min", value)
     show("mu_min_at_ghz", at / 1e9)
@@ -254,6 +263,8 @@ def main(argv=None):
     command.set_defaults(run=stress_bench)
 
     command = commands.add_parser("stability")
+    command.add_argument("--mode", choices=sorted(PORT_IMPEDANCE), default="differential")
+    command.add_argument("--files", nargs=2, default=["stab1.dat", "stab2.dat"])
     command.set_defaults(run=stability_bench)
 
     command = commands.add_parser("function")

@@ -39,12 +39,32 @@ def settling_time(centres, means, step_time, before, band_share=0.05, final_peri
     return centres[last + 1] - step_time, band, change
 
 
-def edge(time, value, period, step_time, end_time, ahead=5e-9, **options):
-    """Settling of one edge: the level before comes from `ahead` seconds before the step."""
+def averaged_edge(time, value, period, step_time, end_time, ahead=5e-9):
+    """Period means around one edge, and the level before it from `ahead` seconds before the step."""
     centres, means = period_average(time, value, period, step_time - ahead, end_time)
     before = np.mean(means[centres < step_time][-4:])
+    return centres, means, before
+
+
+def edge(time, value, period, step_time, end_time, ahead=5e-9, **options):
+    """Settling of one edge."""
+    centres, means, before = averaged_edge(time, value, period, step_time, end_time, ahead)
     settle, band, change = settling_time(centres, means, step_time, before, **options)
     return settle, band, change
+
+
+def overshoot(time, value, period, step_time, end_time, ahead=5e-9, final_periods=8, least=1e-6):
+    """Largest excursion of the period means past their final level, as a share of the change."""
+    centres, means, before = averaged_edge(time, value, period, step_time, end_time, ahead)
+    after = centres > step_time
+    if after.sum() <= final_periods:
+        raise WaveformError("too few periods after the step")
+    final = np.mean(means[after][-final_periods:])
+    change = final - before
+    if abs(change) < least:
+        raise WaveformError("no change after the step")
+    beyond = (means[after] - final) * np.sign(change)
+    return max(0.0, float(beyond.max())) / abs(change)
 
 
 def ripple(time, value, period, start, stop):

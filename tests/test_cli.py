@@ -124,3 +124,30 @@ def test_p1db_extension_and_pae(tmp_path, monkeypatch, capsys):
     supply = 1.8 * 1e-3 * (10.0 + 0.5 * (at_input + 20.0))
     pae = 100 * 1e-3 * (10 ** (on / 10) - 10 ** (at_input / 10)) / supply
     assert result["pae_pct"] == pytest.approx(pae, rel=0.05)
+
+
+def port_file(path, pin_currents):
+    frequency = np.array([1e9, 2e9, 3e9])
+    names, columns = ["frequency"], [frequency]
+    for name, value in pin_currents.items():
+        names += [f"re{name}", f"im{name}"]
+        columns += [np.full(3, value), np.zeros(3)]
+    write_columns(path, names, columns)
+
+
+def test_even_mode_stability_takes_the_sum_of_pin_currents(tmp_path, monkeypatch, capsys):
+    # 10 mS from each pin to ground, a one-way 50 mS transfer: 50 ohm against 25 ohm, mu = 1/|S22| = 3
+    port_file(tmp_path / "stab1_cm.dat", {"1p": -0.01, "1n": -0.01, "2p": -0.025, "2n": -0.025})
+    port_file(tmp_path / "stab2_cm.dat", {"1p": 0.0, "1n": 0.0, "2p": -0.01, "2n": -0.01})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["stability", "--mode", "common", "--files", "stab1_cm.dat", "stab2_cm.dat"]) == 0
+    assert figures(capsys)["mu_min"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_differential_stability_of_the_same_network(tmp_path, monkeypatch, capsys):
+    # driven +-1/2 V, the same pins give 5 mS differential: 200 ohm against 100 ohm, mu = 3
+    port_file(tmp_path / "stab1.dat", {"1p": -0.005, "1n": 0.005, "2p": -0.0125, "2n": 0.0125})
+    port_file(tmp_path / "stab2.dat", {"1p": 0.0, "1n": 0.0, "2p": -0.005, "2n": 0.005})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["stability"]) == 0
+    assert figures(capsys)["mu_min"] == pytest.approx(3.0, rel=1e-6)

@@ -50,3 +50,34 @@ def test_never_settling_fails():
     node = np.where(time < 20e-9, 0.0, 0.05 * (1 + 0.5 * np.sin(2 * math.pi * 50e6 * time)))
     with pytest.raises(WaveformError):
         settle.edge(time, node, PERIOD, 20e-9, 100e-9)
+
+
+def underdamped(zeta, step=0.05, up=20e-9, stop=100e-9, natural=2 * math.pi * 100e6):
+    time = np.linspace(0, stop, 100000)
+    t = np.clip(time - up, 0, None)
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    phase = math.acos(zeta)
+    response = 1 - np.exp(-zeta * natural * t) * np.sin(damped * t + phase) / math.sqrt(1 - zeta ** 2)
+    level = np.where(time < up, 0.0, step * response)
+    return time, 0.6 + level + 0.002 * np.sin(4 * math.pi * 2.44e9 * time)
+
+
+def test_overshoot_of_a_second_order_step():
+    zeta = 0.5
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    time, node = underdamped(zeta)
+    assert settle.overshoot(time, node, PERIOD, 20e-9, 100e-9) == pytest.approx(expected, abs=0.01)
+
+
+def test_overshoot_of_a_falling_step_and_of_none():
+    time, node = underdamped(0.5)
+    falling = 1.2 - node
+    assert settle.overshoot(time, falling, PERIOD, 20e-9, 100e-9) == pytest.approx(0.163, abs=0.01)
+    time, node = stepped(3e-9, 3e-9)
+    assert settle.overshoot(time, node, PERIOD, 20e-9, 80e-9) == pytest.approx(0.0, abs=0.002)
+
+
+def test_overshoot_without_a_step_fails():
+    time = np.linspace(0, 100e-9, 10000)
+    with pytest.raises(WaveformError):
+        settle.overshoot(time, np.full_like(time, 0.6), PERIOD, 20e-9, 80e-9)
