@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import netlist, p1db, rf, settle, stability, stress, wake
+from . import codes, netlist, p1db, rf, settle, stability, stress, wake
 from .waveform import WaveformError, column, read_raw_ascii, read_wrdata
 
 CARRIER = 2.44e9
@@ -58,6 +58,17 @@ def output_peak(file, window):
 
 def gain(args):
     show("gain_db", rf.gain_db(output_peak(args.file, args.window), args.pin))
+
+
+def gain_codes(args):
+    gains = [rf.gain_db(output_peak(f"gain_code_{code}", args.window), args.pin) for code in range(args.codes)]
+    for code, gain in enumerate(gains):
+        print(f"code {code} gain {gain:.3f}")
+    code, step = codes.target_code(gains, args.target)
+    show("target_code", code)
+    show("target_step_db", step)
+    show("least_step_db", codes.least_step(gains))
+    show("full_scale_db", gains[-1])
 
 
 def compress(args):
@@ -220,6 +231,13 @@ def main(argv=None):
     command.add_argument("--pin", type=float, default=-20.0)
     command.add_argument("--window", type=float, default=8e-9)
     command.set_defaults(run=gain)
+
+    command = commands.add_parser("gain_codes")
+    command.add_argument("--pin", type=float, default=-20.0)
+    command.add_argument("--window", type=float, default=8e-9)
+    command.add_argument("--codes", type=int, default=32)
+    command.add_argument("--target", type=float, default=12.0)
+    command.set_defaults(run=gain_codes)
 
     command = commands.add_parser("compress")
     command.add_argument("--pin", type=float, default=-20.0)

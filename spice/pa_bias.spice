@@ -29,7 +29,7 @@ xcidacb IDACB cascode_gate idacb_mid VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5
 xpidacg idacg_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74  ; 5 units, 10 uA
 xcidacg IDACG cascode_gate idacg_mid VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 * N_off is the finger count of xpioff (4 um a finger); its cascode is sized for 22.
-xpioff ioff_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22  ; 16 units, N_off x 2 uA
+xpioff ioff_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06  ; 13 units, N_off x 2 uA
 xcioff IOFF cascode_gate ioff_mid VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=22 ad=6.96 as=6.96 pd=54.96 ps=54.96
 xpiq iq_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=1 nf=70 ad=41.76 as=41.76 pd=308.9 ps=308.9  ; 70 units, 140 uA
 xciq IQ cascode_gate iq_mid VDD sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=70 ad=20.88 as=20.88 pd=164.9 ps=164.9

@@ -8,9 +8,9 @@ xdacg VDD VSS idacg GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 igain PD pa_idac5
 
 * SIGNAL PATH
 xdrv VDD VSS RFIN_P RFIN_N drvp drvn vct ibase ireg PD pa_drv
-xint drvp drvn vct gp gn vfb pa_xfmr lp=4.0n ls=8.5n cpw=2.09 cpl=2.09 csw=2.09 csl=2.09
+xint drvp drvn vct gp gn vfb pa_xfmr lpri=8.0n lsec=17.5n cpw=2.09 cpl=2.09 csw=2.09 csl=2.09
 xcore VDD VSS gp gn vfb dp dn iq isense igain LOOP_EN PD pa_core
-xout dp dn VDDPA RFOUT_P RFOUT_N VSS pa_xfmr lp=2.85n ls=2.85n cpw=14.0 cpl=14.0 csw=11.03 csl=11.03
+xout dp dn VDDPA RFOUT_P RFOUT_N VSS pa_xfmr lpri=4.4n lsec=6.2n cpw=17 cpl=17 csw=14 csl=14
 
 * DETECTOR AND COMPARATOR
 xdet VDD VSS RFOUT_P RFOUT_N REFP REFN detp detn idet PD pa_det

@@ -1,11 +1,11 @@
 path_chain: driver, interstage, output stage and output transformer at one input level
 
-.param code=31 gcode=16 nbase=16 loop=1 pin=-20
+.param code=31 gcode=16 nbase=13 loop=1 pin=-20
 .param f0=2.44g vemf={sqrt(2*1e-3*10**(pin/10)*100)}
 
 * TRANSFORMERS, AS INSTANCED IN PA_TOP
-.param int_lp=4.0n int_ls=8.5n int_cp=2.09 int_cs=2.09
-.param out_lp=2.85n out_ls=2.85n out_cp=14.0 out_cs=11.03
+.param int_lp=8.0n int_ls=17.5n int_cp=2.09 int_cs=2.09
+.param out_lp=4.4n out_ls=6.2n out_cp=17 out_cs=14
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -28,10 +28,16 @@ rsn sn rfin_n 50
 
 * PATH
 xdrv vdd 0 rfin_p rfin_n drvp drvn vct ibase ireg pd pa_drv
-xint drvp drvn vct gp gn vfb pa_xfmr lp={int_lp} ls={int_ls} cpw={int_cp} cpl={int_cp} csw={int_cs} csl={int_cs}
+xint drvp drvn vct gp gn vfb pa_xfmr lpri={int_lp} lsec={int_ls} cpw={int_cp} cpl={int_cp} csw={int_cs} csl={int_cs}
 xcore vdd 0 gp gn vfb dp dn iq isense igain loop_en pd pa_core
-xout dp dn vdd rfout_p rfout_n 0 pa_xfmr lp={out_lp} ls={out_ls} cpw={out_cp} cpl={out_cp} csw={out_cs} csl={out_cs}
+xout dp dn vdd rfout_p rfout_n 0 pa_xfmr lpri={out_lp} lsec={out_ls} cpw={out_cp} cpl={out_cp} csw={out_cs} csl={out_cs}
 rload rfout_p rfout_n 100
+
+* DETECTOR AS THE OUTPUT'S OTHER LOAD
+bdet vdd idet i={10u*(temper+273.15)/300.15}
+vrefp refp 0 1.158
+vrefn refn 0 0.842
+xdet vdd 0 rfout_p rfout_n refp refn detp detn idet pd pa_det
 
 * WIRE LOADS
 cwdp drvp 0 25f
@@ -47,7 +53,7 @@ cwrn rfout_n 0 40f
 .csparam pin={pin}
 .control
 set num_threads=1
-save v(ireg) v(xcore.cp) v(xcore.nx) v(iq) v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) v(vct) v(vfb) v(dp) v(dn) v(gp) v(gn) v(drvp) v(drvn) i(vdd) v(xcore.ss) v(xcore.sr)
+save v(ireg) v(xcore.cp) v(xcore.ny) v(iq) v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) v(vct) v(vfb) v(dp) v(dn) v(gp) v(gn) v(drvp) v(drvn) i(vdd) v(xcore.ss) v(xcore.sr)
 op
 print v(vct) v(vfb) v(ireg) v(xcore.ss) v(xcore.sr) v(xcore.cp) i(vdd)
 let gm_out = @m.xcore.xm1p.msky130_fd_pr__nfet_01v8[gm]
@@ -61,7 +67,7 @@ echo "id_out = $&id_out"
 echo "gm_drv = $&gm_drv"
 echo "id_drv = $&id_drv"
 tran 5.12295p 30n 0 5.12295p
-linearize v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vfb) v(vct) v(drvp) v(drvn) v(gp) v(gn) v(dp) v(dn) v(xcore.ss) v(xcore.sr) v(xcore.nx) v(iq)
+linearize v(xcore.cp) v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vfb) v(vct) v(drvp) v(drvn) v(gp) v(gn) v(dp) v(dn) v(xcore.ss) v(xcore.sr) v(xcore.ny) v(iq)
 
 * DFT over the last ten carrier periods, 80 points each
 let n = length(time)
@@ -100,8 +106,30 @@ echo "idd_ma = $&idd_ma"
 echo "vfb_v = $&vfb_v"
 echo "vct_v = $&vct_v"
 let sense_mv = 1000*(mean(v(xcore.ss)[i0,n-1]) - mean(v(xcore.sr)[i0,n-1]))
-let vnx = mean(v(xcore.nx)[i0,n-1])
+let vny = mean(v(xcore.ny)[i0,n-1])
 echo "sense_mv = $&sense_mv"
-echo "nx_v = $&vnx"
+echo "ny_v = $&vny"
+
+* Peaks a side over the same window
+let vdp = v(dp)[i0,n-1]
+let vcp = v(xcore.cp)[i0,n-1]
+let vgp = v(gp)[i0,n-1]
+let vdrp = v(drvp)[i0,n-1]
+let drain_amp = (maximum(vdp) - minimum(vdp))/2
+let drain_max = maximum(vdp)
+let cascode_vds = maximum(vdp - vcp)
+let gate_amp = (maximum(vgp) - minimum(vgp))/2
+let primary_amp = (maximum(vdrp) - minimum(vdrp))/2
+let primary_min = minimum(vdrp)
+echo "drain_amp_v = $&drain_amp"
+echo "drain_max_v = $&drain_max"
+echo "cascode_vds_v = $&cascode_vds"
+echo "gate_amp_v = $&gate_amp"
+echo "primary_amp_v = $&primary_amp"
+echo "primary_min_v = $&primary_min"
+let cascode_vds_min = minimum(vdp - vcp)
+let output_vds_min = minimum(vcp)
+echo "cascode_vds_min_v = $&cascode_vds_min"
+echo "output_vds_min_v = $&output_vds_min"
 .endc
 .end

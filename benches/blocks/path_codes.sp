@@ -1,11 +1,11 @@
 path_codes: small-signal gain at 2.44 GHz against the base code
 
-.param code=31 gcode=16 nbase=16 loop=1 pin=-20
+.param code=31 gcode=16 nbase=13 loop=1 pin=-20
 .param f0=2.44g vemf={sqrt(2*1e-3*10**(pin/10)*100)}
 
 * TRANSFORMERS, AS INSTANCED IN PA_TOP
-.param int_lp=4.0n int_ls=8.5n int_cp=2.09 int_cs=2.09
-.param out_lp=2.85n out_ls=2.85n out_cp=14.0 out_cs=11.03
+.param int_lp=8.0n int_ls=17.5n int_cp=2.09 int_cs=2.09
+.param out_lp=4.4n out_ls=6.2n out_cp=17 out_cs=14
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -28,10 +28,16 @@ rsn sn rfin_n 50
 
 * PATH
 xdrv vdd 0 rfin_p rfin_n drvp drvn vct ibase ireg pd pa_drv
-xint drvp drvn vct gp gn vfb pa_xfmr lp={int_lp} ls={int_ls} cpw={int_cp} cpl={int_cp} csw={int_cs} csl={int_cs}
+xint drvp drvn vct gp gn vfb pa_xfmr lpri={int_lp} lsec={int_ls} cpw={int_cp} cpl={int_cp} csw={int_cs} csl={int_cs}
 xcore vdd 0 gp gn vfb dp dn iq isense igain loop_en pd pa_core
-xout dp dn vdd rfout_p rfout_n 0 pa_xfmr lp={out_lp} ls={out_ls} cpw={out_cp} cpl={out_cp} csw={out_cs} csl={out_cs}
+xout dp dn vdd rfout_p rfout_n 0 pa_xfmr lpri={out_lp} lsec={out_ls} cpw={out_cp} cpl={out_cp} csw={out_cs} csl={out_cs}
 rload rfout_p rfout_n 100
+
+* DETECTOR AS THE OUTPUT'S OTHER LOAD
+bdet vdd idet i={10u*(temper+273.15)/300.15}
+vrefp refp 0 1.158
+vrefn refn 0 0.842
+xdet vdd 0 rfout_p rfout_n refp refn detp detn idet pd pa_det
 
 * WIRE LOADS
 cwdp drvp 0 25f
