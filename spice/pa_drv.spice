@@ -1,7 +1,12 @@
 .subckt pa_drv VDD VSS INP INN OUTP OUTN VCT IBIAS VREG PD
 
 * INPUT TERMINATION AND COUPLING
-xrt INP INN sky130_fd_pr__res_generic_po w=4 l=8.3  ; 100 ohm at 48.2 ohm/sq
+* The termination's centre goes to VSS through a MIM, so the even mode at the pins sees 25 ohm
+* above a few GHz, where the driver's Cgd into its inductive centre-tap load gives the gates negative
+* conductance. The pins still take no DC.
+xrtp INP TCM sky130_fd_pr__res_generic_po w=4 l=4.15  ; 50 ohm a side, 48.2 ohm/sq
+xrtn TCM INN sky130_fd_pr__res_generic_po w=4 l=4.15  ; 50 ohm a side
+xctc TCM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF, 6.5 ohm at 24 GHz
 xcip INP GATEP sky130_fd_pr__cap_mim_m3_1 w=19 l=19  ; 740 fF, ten times the gate load
 xcin INN GATEN sky130_fd_pr__cap_mim_m3_1 w=19 l=19  ; 740 fF, ten times the gate load
 xrgp IBIAS GATEP VSS sky130_fd_pr__res_high_po w=1 l=60  ; 20 kohm gate feed
