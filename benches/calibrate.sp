@@ -1,6 +1,6 @@
 * Two-step calibration by the controller, whole IP on transistors
-.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref1_diff=0.298 ref2_diff=0.900
-.param level1_dbm=-12 level2_dbm=-2 final_dbm=-20 load_base=0 load_gain=0
+.param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref1_diff=0.298 ref2_diff=0.858
+.param level1_dbm=-12 level2_dbm=-2.45 final_dbm=-20 load_base=0 load_gain=0
 .include benches/include/ip.spice
 .include benches/include/rf.spice
 .include benches/include/controller.spice

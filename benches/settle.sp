@@ -1,6 +1,6 @@
 * Bias loop settling on VFB after input steps between -20 dBm and 3 dB below P1dB
 .param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref_diff=0.316
-.param base_code=31 gain_code=16 low_dbm=-20 high_dbm=-3.5
+.param base_code=31 gain_code=16 low_dbm=-20 high_dbm=-3.9
 .param t_up=20n t_down=60n
 .include benches/include/ip.spice
 .include benches/include/fixed_ref.spice
