@@ -67,6 +67,42 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   current density, 20% more current and a doubled drain load all left it at 0.2 to 0.45 dB. This is
   still open.
 
+- **Transformer halves uncoupled** (design review of the first landed circuit, block chain bench,
+  ff_cold). Each primary half coupled only to the facing secondary half, so a centre tap saw the whole
+  half inductance in the even mode and the output pair's second harmonic (0.23 V at the drains) passed
+  to the secondary. Both transformers are now four coupled half-windings, 0.9 between the halves of a
+  winding, with the differential L, k = 0.75 and Q = 10 kept and 0.3 of coupling left to the even mode.
+  The drains' second harmonic is 0.045 V at 0 dBm input, ff_cold.
+- **Drain 1.46 V a side at 0 dBm and cascode Vds 2.04 V at +3 dBm** (block chain bench, ff_cold, with
+  the four-winding model). The 155 ohm drain-to-drain load let the drains swing into the supply. The
+  output transformer is now 4.4 nH to 6.2 nH with 17 um and 14 um MIM squares, tuned with the
+  detector's input load in place, for about 90 ohm. The drains swing 1.29 V a side at 0 dBm and the
+  cascode sees 1.893 V at +3 dBm (whole-IP stress benches, ff_cold).
+- **Full-scale gain of 10.54 dB at ss_cold_lowrc** (whole-IP gain bench). The driver's generic-poly load
+  at its low corner cost 1.3 dB against ss_cold, the input termination's low corner 0.6 dB, and the
+  detector's load detuned the low-MIM output tank. The driver load is now 1.13 kohm of poly in parallel
+  with a triode nfet gated from VDD, which conducts most with fast devices at high supply and so narrows
+  the spread over corners. The base offset went from 16 to 13 units and the interstage secondary to
+  17.5 nH. Code 31 gives 13.30 to 15.56 dB, and the 12 dB point falls at codes 3 to 18 with a step of
+  0.28 dB or less (gain_codes bench, five corners).
+- **Compression of 1.03 dB at ff, 1.62 V, 85 C with low passives** (compress bench), 0.68 dB with the
+  four-winding model alone. At 85 C the PTAT bias raises the output current and the cascode's
+  gate-source drop, and at 1.62 V the 0.64 V a side that 6 dBm needs into 155 ohm left the cascode
+  0.50 V. Into the 90 ohm load 6 dBm needs 0.55 V a side, and compression is 0.23 dB there.
+- **Driver compresses 0.31 to 0.52 dB at the second calibration level** (driver_linearity block bench at
+  the 12 dB code of each corner; +0.07 dB at ff_cold). Velocity saturation of the 0.15 um driver at
+  its low base codes is the cause. Three attempts were made at tt. (1) Wider fingers at the same
+  current (52.2 and 61.2 um) cut it from 0.41 to 0.13 dB, but widened the gain spread between ss_hot and
+  ss_cold_lowrc by about 0.5 dB, which lost either the range or the full-scale margin. (2) Narrower
+  fingers (30 and 22.5 um) gave 0.65 and 0.68 dB. (3) A poly load in place of the triode gave 0.36 dB,
+  so the load is not the cause. This is still open.
+- **Even-mode mu of -2.8 at tt** (stability_cm bench, new). The input pins showed negative even-mode
+  conductance near 2.5 GHz and again from 16 to 40 GHz once the transformer halves were coupled. The
+  driver's Cgd looks into an inductive even-mode load at the primary's centre tap, and nothing at the
+  pins damped the even mode. The 100 ohm termination is now two 50 ohm halves whose centre goes to VSS
+  through a 1 pF MIM, so the even mode sees about 25 ohm above a few GHz while the pins still take no
+  DC. Even-mode mu is 1.21 at every corner.
+
 ## Detector and comparator
 
 - **Detector lost saturation at ss_hot** (detcmp_transfer). With a 200 uA PTAT tail the output fell
