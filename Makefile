@@ -2,16 +2,25 @@ BUILD ?= build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid test pytest function signoff clean
+.PHONY: all build gmid layout plot test pytest function signoff clean
 
 all: build
 
-build: gmid rtl
+build: gmid rtl layout
 
 gmid: $(BUILD)/gmid/nfet_01v8.csv
 
 $(BUILD)/gmid/nfet_01v8.csv: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py $(BUILD)/gmid
+
+# Drawn core: kit devices from Magic, placed and wired by gdstk
+layout: $(BUILD)/layout/pa_core.gds
+
+$(BUILD)/layout/pa_core.gds: layout/pa_core.py
+	$(PYTHON) layout/pa_core.py $(BUILD)/layout
+
+plot: $(BUILD)/layout/pa_core.gds
+	$(PYTHON) scripts/plot_layout.py $< doc/pa_core_layout.png
 
 -include rtl/rtl.mk
 

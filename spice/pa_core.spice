@@ -97,10 +97,4 @@ xqis ISENSE PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xqsn VSN PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
 xqvb VB PD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clamp
 
-* WIRE LOADS
-cwdp DP VSS 15f  ; wire estimate
-cwdn DN VSS 15f  ; wire estimate
-cwgp GP VSS 10f  ; wire estimate
-cwgn GN VSS 10f  ; wire estimate
-cwfb VFB VSS 5f  ; wire estimate
 .ends pa_core

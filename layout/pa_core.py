@@ -1,0 +1,833 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from collections import defaultdict
+
+import gdstk
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
+
+# DEVICE SIZES
+# Widths are per finger. A schematic device of nf fingers is drawn as that many units (or half
+# units for the matched pairs), which LVS merges back in parallel; long resistors are drawn as
+# series segments.
+DEVICES = {
+    "out": ("nfet_01v8", dict(w=5, l=0.15, nf=2)),  # output pair and replica, two fingers a unit
+    "cas": ("nfet_01v8", dict(w=4, l=0.15, nf=2)),  # cascodes and replica cascode
+    "sense": ("nfet_01v8_lvt", dict(w=2, l=0.15, nf=1, botc=0)),  # half of a sense or reference device
+    "sbias": ("nfet_01v8_lvt", dict(w=4, l=0.15, nf=1, botc=0)),  # sense bias finger
+    "gm": ("nfet_01v8_lvt", dict(w=2, l=0.5, nf=1, botc=0)),  # half of a transconductor device
+    "rect": ("nfet_01v8_lvt", dict(w=1, l=0.5, nf=1, botc=0)),  # rectifier finger
+    "sink": ("nfet_01v8", dict(w=1, l=0.5, nf=1, botc=0)),  # VSN mirror finger
+    "gain": ("nfet_01v8", dict(w=2, l=0.5, nf=1, botc=0)),  # IGAIN mirror finger
+    "enable": ("nfet_01v8", dict(w=4, l=0.15, nf=1, botc=0)),  # loop enable switch
+    "clamp2": ("nfet_01v8", dict(w=2, l=0.15, nf=1, botc=0)),  # IQ clamp
+    "clamp1": ("nfet_01v8", dict(w=1, l=0.15, nf=1, botc=0)),  # bias clamps
+    "pmir": ("pfet_01v8", dict(w=4, l=0.5, nf=1, botc=0)),  # pfet mirror finger
+    "r25": ("res_high_po_0p35", dict(w=0.5, l=25)),  # half of a 33 kohm divider or gate resistor
+    "r15": ("res_high_po_0p35", dict(w=1, l=15)),  # replica cascode gate resistor
+    "r20": ("res_high_po_0p35", dict(w=1, l=20)),  # third of the PD filter resistor
+    "r06": ("res_high_po_0p35", dict(w=2, l=0.6)),  # VFB series resistor
+    "c30": ("cap_mim_m3_1", dict(w=30, l=30)),  # cascode gate lower arm
+    "c35": ("cap_mim_m3_1", dict(w=35, l=35)),  # VFB ripple filter
+    "c12": ("cap_mim_m3_1", dict(w=12, l=12)),  # cascode upper arm, sense filters
+    "c10": ("cap_mim_m3_1", dict(w=10, l=10)),  # replica cascode bypass, PD filter
+    "c5": ("cap_mim_m3_1", dict(w=5, l=5)),  # follower gate hold
+    "c3": ("cap_mim_m3_1", dict(w=3, l=3)),  # sense coupling
+}
+
+# LAYERS
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, VIA4, M5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
+SPACING = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, M5: 1.6}
+
+# FLOORPLAN
+GAP = 0.45  # between device islands
+CASCODE_PITCH = 1.6
+TRACK = 0.4
+TRACK_SPACE = 0.4
+WIDE_TRACK = {"GP": 0.8, "GN": 0.8, "VSS": 0.6, "VDD": 0.6}
+STRAP = 0.6
+WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.5, "GN": 1.5, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
+PORTS = ["VDD", "VSS", "GP", "GN", "VFB", "DP", "DN", "IQ", "ISENSE", "IGAIN", "LOOP_EN", "PD"]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# DEVICE GENERATION
+def generate(folder):
+    """Draw every distinct kit device once with Magic and read the GDS back."""
+    script = ["proc draw {name kind params} {",
+              "  set p [sky130::sky130_fd_pr__${kind}_defaults]",
+              "  foreach {k v} $params { dict set p $k $v }",
+              "  load $name",
+              "  sky130::sky130_fd_pr__${kind}_draw $p",
+              "  save $name",
+              "  gds write $name.gds",
+              "}"]
+    for name, (kind, params) in DEVICES.items():
+        values = dict(params)
+        if not kind.startswith("cap"):
+            values.setdefault("guard", 0)
+        flat = " ".join(f"{key} {value}" for key, value in values.items())
+        script.append(f"draw {name} {kind} {{{flat}}}")
+    script.append("quit -noprompt")
+    for name in DEVICES:
+        for suffix in (".mag", ".gds"):
+            path = os.path.join(folder, name + suffix)
+            if os.path.exists(path):
+                os.remove(path)
+    with open(os.path.join(folder, "devices.tcl"), "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    with open(os.path.join(folder, "devices.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "devices.tcl"],
+                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                       check=True)
+    cells = {}
+    for name in DEVICES:
+        library = gdstk.read_gds(os.path.join(folder, name + ".gds"))
+        cell = library.top_level()[0]
+        cell.name = "pa_core_" + name
+        cells[name] = Device(name, cell)
+    return cells
+
+
+def box(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+class Device:
+    def __init__(self, name, cell):
+        self.name = name
+        self.cell = cell
+        self.kind = DEVICES[name][0]
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.bbox = (snap(x0), snap(y0), snap(x1), snap(y1))
+        shapes = defaultdict(list)
+        for polygon in cell.polygons:
+            shapes[(polygon.layer, polygon.datatype)].append(box(polygon))
+        self.shapes = shapes
+        if self.kind.startswith("cap"):
+            plates = sorted(shapes[M4], key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
+            self.bottom, self.top = plates[0], plates[-1]
+        elif self.kind.startswith("res"):
+            pads = sorted(shapes[M1], key=lambda r: r[1])
+            self.bottom, self.top = pads[0], pads[-1]
+        else:
+            diff = shapes[DIFF][0]
+            self.diff = diff
+            self.strips = sorted((r for r in shapes[M1] if r[1] < diff[3] and r[3] > diff[1]),
+                                 key=lambda r: r[0])
+            self.pads_top = sorted((r for r in shapes[M1] if r[1] >= diff[3]), key=lambda r: r[0])
+            self.pads_bottom = sorted((r for r in shapes[M1] if r[3] <= diff[1]), key=lambda r: r[0])
+
+
+# DRAWING WITH NETS
+class Drawing:
+    def __init__(self, top):
+        self.top = top
+        self.netted = defaultdict(list)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, y0, x1, y1 = snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if net is not None:
+            self.netted[layer].append((x0, y0, x1, y1, net))
+
+    def register(self, layer, r, net):
+        self.netted[layer].append((r[0], r[1], r[2], r[3], net))
+
+    def square(self, layer, x, y, size, net=None):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+    def via1(self, x, y, net):
+        self.square(VIA1, x, y, 0.15)
+        self.square(M1, x, y, 0.32, net)
+        self.square(M2, x, y, 0.32, net)
+
+    def via2(self, x, y, net):
+        self.square(VIA2, x, y, 0.2)
+        self.square(M2, x, y, 0.38, net)
+        self.square(M3, x, y, 0.5, net)
+
+    def via3(self, x, y, net):
+        self.square(VIA3, x, y, 0.2)
+        self.square(M3, x, y, 0.5, net)
+        self.square(M4, x, y, 0.5, net)
+
+    def via4(self, x, y, net):
+        self.square(VIA4, x, y, 0.8)
+        self.square(M4, x, y, 1.2, net)
+        self.square(M5, x, y, 1.6, net)
+
+    def label(self, layer, x, y, text):
+        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0],
+                                 texttype=LABEL[layer][1]))
+
+    def check(self):
+        """Shorts and spacing between drawn shapes of different nets, layer by layer."""
+        errors = []
+        for layer, shapes in self.netted.items():
+            space = SPACING[layer]
+            grid = defaultdict(list)
+            for index, (x0, y0, x1, y1, net) in enumerate(shapes):
+                for gx in range(int((x0 - space) // 5), int((x1 + space) // 5) + 1):
+                    for gy in range(int((y0 - space) // 5), int((y1 + space) // 5) + 1):
+                        grid[(gx, gy)].append(index)
+            seen = set()
+            for members in grid.values():
+                for i in members:
+                    a = shapes[i]
+                    for j in members:
+                        if j <= i or (i, j) in seen:
+                            continue
+                        b = shapes[j]
+                        if a[4] == b[4]:
+                            continue
+                        seen.add((i, j))
+                        dx = max(b[0] - a[2], a[0] - b[2], 0)
+                        dy = max(b[1] - a[3], a[1] - b[3], 0)
+                        if (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
+                            errors.append(f"{layer} {a[4]} {a[:4]} against {b[4]} {b[:4]}")
+        return errors
+
+
+# TAPS
+def tap_cell(name, height, well):
+    """A vertical substrate or well tap with one metal1 strip, drawn like a device finger."""
+    cell = gdstk.Cell(name)
+    layers = []
+
+    def add(layer, x0, y0, x1, y1):
+        cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                 layer=layer[0], datatype=layer[1]))
+
+    add(TAP, -0.25, 0, 0.25, height)
+    count = int((height - 0.24 - 0.17) / 0.34) + 1
+    start = height / 2 - (count - 1) * 0.34 / 2
+    for i in range(count):
+        y = start + i * 0.34
+        add(LICON, -0.085, y - 0.085, 0.085, y + 0.085)
+    add(LI, -0.165, start - 0.165, 0.165, start + (count - 1) * 0.34 + 0.165)
+    count = int((height - 0.24 - 0.17) / 0.36) + 1
+    start = height / 2 - (count - 1) * 0.36 / 2
+    for i in range(count):
+        y = start + i * 0.36
+        add(MCON, -0.085, y - 0.085, 0.085, y + 0.085)
+    strip = (-0.115, snap(start - 0.145), 0.115, snap(start + (count - 1) * 0.36 + 0.145))
+    add(M1, *strip)
+    add(NSDM if well else PSDM, -0.375, -0.125, 0.375, height + 0.125)
+    if well:
+        add(NWELL, -0.43, -0.18, 0.43, height + 0.18)
+    device = Device.__new__(Device)
+    device.name, device.cell, device.kind = name, cell, "ntap" if well else "ptap"
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    device.bbox = (snap(x0), snap(y0), snap(x1), snap(y1))
+    device.shapes = defaultdict(list)
+    device.strips, device.pads_top, device.pads_bottom = [strip], [], []
+    device.diff = (-0.25, 0, 0.25, height)
+    return device
+
+
+# MATCHED SEQUENCES
+def output_sequence(per_side):
+    """Units of the two sides around the replica, alternating, one swap to put both centroids on it."""
+    left = ["A" if i % 2 else "B" for i in range(1, per_side + 1)]
+    right = ["B" if i % 2 else "A" for i in range(1, per_side + 1)]
+    swap = None
+    total = sum(-i for i, side in enumerate(left, 1) if side == "A") + \
+        sum(i for i, side in enumerate(right, 1) if side == "A")
+    if total:
+        for i in range(per_side, 0, -1):
+            j = i + total if total < 0 else i - total
+            if 0 < j <= per_side and left[i - 1] == "A" and left[j - 1] == "B":
+                swap = (i, j)
+                break
+        i, j = swap
+        left[i - 1], left[j - 1] = left[j - 1], left[i - 1]
+    sequence = list(reversed(left)) + ["R"] + right
+    for side in "AB":
+        assert sum(k - per_side for k, unit in enumerate(sequence) if unit == side) == 0
+    return ["D"] + sequence + ["D"]
+
+
+# ROWS
+class Row:
+    def __init__(self, name, kind, items, x_start=1.0, implants=()):
+        self.name, self.kind, self.items = name, kind, items
+        self.x_start, self.implants = x_start, implants
+        self.placed = []  # (device, x, y relative to the row bottom, nets)
+        self.terminals = []  # (x0, x1, y, direction, net)
+        self.inner = []  # (x, level net) via1 on an inner level
+        self.bottom = 0.0
+
+
+def place_islands(row, devices):
+    x = row.x_start
+    previous = None
+    for device, nets in row.items:
+        device = devices[device]
+        if previous is not None:
+            x += GAP if (device.kind[1:] == "tap") == (previous.kind[1:] == "tap") else 0.8
+        row.placed.append((device, x - device.bbox[0], -device.bbox[1], nets))
+        x += device.bbox[2] - device.bbox[0]
+        previous = device
+    row.height = max(d.bbox[3] - d.bbox[1] for d, *_ in row.placed)
+    row.right = x
+    for device, ox, oy, nets in row.placed:
+        if device.kind.startswith("res"):
+            top, bottom = device.top, device.bottom
+            middle = (top[0] + top[2]) / 2 + ox
+            row.terminals.append((middle - 0.15, middle + 0.15, top[3] + oy, "up", nets["top"]))
+            row.terminals.append((middle - 0.15, middle + 0.15, bottom[1] + oy, "down", nets["bottom"]))
+            continue
+        for strip, net in zip(device.strips, nets["strips"]):
+            row.terminals.append((strip[0] + ox, strip[2] + ox, strip[1] + oy, "down", net))
+        for pad in device.pads_top:
+            row.terminals.append((pad[0] + ox, pad[2] + ox, pad[3] + oy, "up", nets["gate"]))
+
+
+UNIT_NETS = {
+    "output": {"A": ("VSS", "CP", "GP"), "B": ("VSS", "CN", "GN"), "R": ("VSS", "CR", "IQ")},
+    "cascode": {"A": ("CP", "DP", "VCASP"), "B": ("CN", "DN", "VCASN"), "R": ("IQ", "CR", "VCAS")},
+}
+# Inner metal2 levels over the diffusion, from the unit's centre line
+LEVELS = {
+    "output": {"VSS": (-1.8, 0.7), "CN": (-0.55, 0.5), "CP": (0.65, 0.5), "CR": (1.85, 0.4)},
+    "cascode": {"CN": (-1.5, 0.5), "CP": (-0.5, 0.5), "DN": (0.5, 0.5), "DP": (1.5, 0.5)},
+}
+
+
+def place_array(row, devices, centre, drawing_jobs):
+    """Output or cascode row: the matched sequence with the replica in the centre."""
+    device = devices["out" if row.kind == "output" else "cas"]
+    pitch = 0.96 if row.kind == "output" else CASCODE_PITCH
+    sequence = row.items
+    middle = len(sequence) // 2
+    oy = -device.bbox[1]
+    row.height = device.bbox[3] - device.bbox[1]
+    row.centre_y = oy + (device.diff[1] + device.diff[3]) / 2
+    row.units = []
+    for k, unit in enumerate(sequence):
+        ox = centre + (k - middle) * pitch
+        if unit == "D":
+            nets = {"strips": ["VSS"] * 3, "gate": "VSS"}
+        else:
+            source, drain, gate = UNIT_NETS[row.kind][unit]
+            nets = {"strips": [source, drain, source], "gate": gate}
+        row.placed.append((device, ox, oy, nets))
+        row.units.append((unit, ox))
+        left, middle_strip, right = device.strips
+        if unit == "D":
+            drawing_jobs.append((device, ox, oy))
+            if row.kind == "output":
+                for strip in device.strips:
+                    row.inner.append(((strip[0] + strip[2]) / 2 + ox, "VSS", "VSS"))
+            else:
+                row.terminals.append((left[0] + ox, left[2] + ox, left[3] + oy, "up", "VSS"))
+            continue
+        for pad in device.pads_top:
+            row.terminals.append((pad[0] + ox, pad[2] + ox, pad[3] + oy, "up", nets["gate"]))
+        for pad in device.pads_bottom:
+            row.terminals.append((pad[0] + ox, pad[2] + ox, pad[1] + oy, "down", nets["gate"]))
+        if unit == "R" and row.kind == "cascode":
+            # Outer strips are free on one side each: left upwards, right downwards
+            row.terminals.append((left[0] + ox, left[2] + ox, left[3] + oy, "up", "IQ"))
+            row.terminals.append((right[0] + ox, right[2] + ox, right[1] + oy, "down", "IQ"))
+            row.inner.append((ox, "CR", "DP"))
+            continue
+        for strip, net in zip(device.strips, nets["strips"]):
+            row.inner.append(((strip[0] + strip[2]) / 2 + ox, net, net))
+    row.left = centre - middle * pitch + device.bbox[0]
+    row.right = centre + middle * pitch + device.bbox[2]
+
+    # Substrate taps beyond the dummies
+    tap = devices["ptap"]
+    for x in (row.left - 1.0 - tap.bbox[2], row.right + 1.0 - tap.bbox[0]):
+        ty = oy + device.diff[1] - tap.diff[1]
+        row.placed.append((tap, x, ty, {"strips": ["VSS"]}))
+        strip = tap.strips[0]
+        if row.kind == "output":
+            row.inner.append((x, "VSS", "VSS"))
+        else:
+            row.terminals.append((strip[0] + x, strip[2] + x, strip[3] + ty, "up", "VSS"))
+    row.left -= 1.0 + tap.bbox[2] - tap.bbox[0]
+    row.right += 1.0 + tap.bbox[2] - tap.bbox[0]
+
+
+def mos(device, strips, gate):
+    return (device, {"strips": strips, "gate": gate})
+
+
+def res(device, top, bottom):
+    return (device, {"top": top, "bottom": bottom})
+
+
+def repeat(item, count):
+    return [item] * count
+
+
+# FLOORPLAN OF THE ROWS
+def rows():
+    pa0, pa1 = mos("pmir", ["VDD", "NA"], "NA"), mos("pmir", ["VDD", "NY"], "NA")
+    pq0, pq1 = mos("pmir", ["VDD", "PQ"], "PQ"), mos("pmir", ["VDD", "VB"], "PQ")
+    po0, po1 = mos("pmir", ["VDD", "NO"], "NO"), mos("pmir", ["VDD", "VFB"], "NO")
+    ntap = ("ntap", {"strips": ["VDD"]})
+    ptap = ("ptap", {"strips": ["VSS"]})
+    pmos = [ntap, pa0, pa1, pa1, pa0, pq0, pq1] + repeat(po1, 3) + [po0] + repeat(po1, 6) + \
+        [po0] + repeat(po1, 3) + [ntap]
+
+    sb = mos("sbias", ["VSN", "ISENSE"], "ISENSE")
+    sp, sm = mos("sense", ["SS", "VDD"], "GSP"), mos("sense", ["SS", "VDD"], "GSN")
+    fp = mos("sense", ["SR", "VDD"], "ISENSE")
+    sense = [ptap, sb, sp, sm, fp, fp, fp, fp, sm, sp, sb, ptap]
+
+    ta, tb = mos("gm", ["NA", "TAIL"], "SS"), mos("gm", ["NY", "TAIL"], "SR")
+    vb1, vb0 = mos("rect", ["VB", "VBM"], "VB"), mos("rect", ["VBM", "VSS"], "VBM")
+    ny0, ny1 = mos("rect", ["NY", "VSS"], "NY"), mos("rect", ["NO", "VSS"], "NY")
+    dmp = mos("rect", ["VDD", "NY"], "VB")
+    loop = [ptap, ta, tb, tb, ta] + [vb0, vb1] * 5 + [ny0, ny1, dmp, ptap]
+
+    def sink(drain):
+        return mos("sink", [drain, "VSS"], "VSN")
+    kf, ks, kr = sink("VFB"), sink("SS"), sink("SR")
+    mirror = [ptap, kf, kf, kf, ks, kr, ks, kr, sink("VSN"), sink("NA"), sink("NY"), sink("PQ"),
+              sink("NO"), sink("VSN"), kr, ks, kr, ks, kf, kf, kf, ptap]
+
+    g0, g1, g2 = (mos("gain", [net, "VSS"], "IGAIN") for net in ("IGAIN", "TE", "NY"))
+
+    def clamp(device, net):
+        return mos(device, [net, "VSS"], "PD_FILTERED")
+    switches = [ptap, g0, g1, g0, g2, g1, g0, g1, mos("enable", ["TAIL", "TE"], "LOOP_EN"),
+                clamp("clamp2", "IQ"), clamp("clamp1", "IGAIN"), clamp("clamp1", "ISENSE"),
+                clamp("clamp1", "VSN"), clamp("clamp1", "VB"), ptap]
+
+    resistors = [res("r25", "VDD", "RCP"), res("r25", "VCASP", "RCP"),
+                 res("r25", "VCASN", "RCN"), res("r25", "VDD", "RCN"),
+                 res("r25", "ISENSE", "RSP"), res("r25", "GSP", "RSP"),
+                 res("r25", "GSN", "RSN"), res("r25", "ISENSE", "RSN"),
+                 res("r15", "VDD", "VCAS"), res("r06", "IQ", "VFB"),
+                 res("r20", "PD", "RPD1"), res("r20", "RPD2", "RPD1"), res("r20", "RPD2", "PD_FILTERED")]
+
+    cascode = output_sequence(25)
+    return [
+        Row("pmos", "islands", pmos, implants=(PSDM, NWELL)),
+        Row("cascode", "cascode", cascode),
+        Row("output", "output", cascode),
+        Row("sense", "islands", sense, implants=(NSDM, LVTN)),
+        Row("loop", "islands", loop, x_start=1.7, implants=(NSDM, LVTN)),
+        Row("mirror", "islands", mirror, implants=(NSDM,)),
+        Row("switches", "islands", switches, implants=(NSDM,)),
+        Row("resistors", "islands", resistors, implants=((86, 20), PSDM, (95, 20))),
+    ]
+
+
+# CAPACITORS: (device, top plate net, bottom plate net, column)
+CAPACITORS = [
+    ("c5", "VB", "VSS", "right"),
+    ("c10", "PD_FILTERED", "VSS", "right"),
+    ("c35", "VFB", "VSS", "right"),
+    ("c30", "VCASP", "VSS", "right"),
+    ("c30", "VCASN", "VSS", "right"),
+    ("c12", "DP", "VCASP", "left"),
+    ("c12", "DN", "VCASN", "left"),
+    ("c3", "GP", "GSP", "left"),
+    ("c3", "GN", "GSN", "left"),
+    ("c12", "SS", "VSS", "left"),
+    ("c12", "SR", "VSS", "left"),
+    ("c10", "VCAS", "VSS", "left"),
+]
+RING_ROW = "sense"
+TAP_STRIP_ROWS = ("pmos", "cascode", "output", "loop", "mirror", "switches")
+
+
+# CHANNELS
+def channel_tracks(upper, lower):
+    """Tracks of one channel from the top: nets reached from above, shared, reached from below."""
+    above = list(dict.fromkeys(t[4] for t in upper))
+    below = list(dict.fromkeys(t[4] for t in lower))
+    shared = [net for net in above if net in below]
+    order = [n for n in above if n not in shared] + shared + [n for n in below if n not in shared]
+    tracks, y = {}, 0.0
+    for net in order:
+        width = WIDE_TRACK.get(net, TRACK)
+        y -= width / 2
+        tracks[net] = (y, width)
+        y -= width / 2 + TRACK_SPACE
+    return tracks, -y - TRACK_SPACE if order else 0.0
+
+
+def build(folder):
+    devices = generate(folder)
+    top = gdstk.Cell("pa_core")
+    drawing = Drawing(top)
+    library = gdstk.Library("pa_core", unit=1e-6, precision=5e-9)
+    used = set()
+
+    layout_rows = rows()
+    centre = 1.0 + 26 * CASCODE_PITCH
+    dummies = []
+    for row in layout_rows:
+        heights = {"pmos": 3.5, "sense": 2.5, "output": 4.6, "cascode": 3.6}
+        height = heights.get(row.name, 1.6)
+        devices["ptap"] = tap_cell(f"pa_core_ptap_{row.name}", height, False)
+        devices["ntap"] = tap_cell(f"pa_core_ntap_{row.name}", height, True)
+        if row.kind == "islands":
+            place_islands(row, devices)
+            row.left = row.x_start
+        else:
+            place_array(row, devices, centre, dummies)
+
+    # Channel above each row and one below the last
+    channels = []
+    for index in range(len(layout_rows) + 1):
+        upper = [t for t in layout_rows[index - 1].terminals if t[3] == "down"] if index else []
+        lower = [t for t in layout_rows[index].terminals if t[3] == "up"] \
+            if index < len(layout_rows) else []
+        tracks, height = channel_tracks(upper, lower)
+        margin_top = margin_bottom = 0.7
+        if index and layout_rows[index - 1].name == RING_ROW:
+            margin_top += 1.6
+        elif index and layout_rows[index - 1].name in TAP_STRIP_ROWS:
+            margin_top += 1.0
+        if index < len(layout_rows) and layout_rows[index].name == RING_ROW:
+            margin_bottom += 1.6
+        channels.append({"tracks": tracks, "height": height + margin_top + margin_bottom,
+                         "margin": margin_top, "terminals": upper + lower})
+
+    # Vertical positions from the bottom
+    y = 0.0
+    for index in range(len(layout_rows), -1, -1):
+        channel = channels[index]
+        channel["top"] = y + channel["height"]
+        y = channel["top"]
+        if index:
+            row = layout_rows[index - 1]
+            row.bottom = y
+            y += row.height
+    total_height = y
+    for index, channel in enumerate(channels):
+        upper = [(x0, x1, y + layout_rows[index - 1].bottom, d, n)
+                 for x0, x1, y, d, n in layout_rows[index - 1].terminals if d == "down"] if index else []
+        lower = [(x0, x1, y + layout_rows[index].bottom, d, n)
+                 for x0, x1, y, d, n in layout_rows[index].terminals if d == "up"] \
+            if index < len(layout_rows) else []
+        channel["terminals"] = upper + lower
+
+    # DEVICES
+    for row in layout_rows:
+        for device, ox, oy, nets in row.placed:
+            if device.cell.name not in used:
+                library.add(device.cell)
+                used.add(device.cell.name)
+            origin = (snap(ox), snap(oy + row.bottom))
+            top.add(gdstk.Reference(device.cell, origin))
+            if device.kind.startswith("res"):
+                drawing.register(M1, shift(device.top, origin), nets["top"])
+                drawing.register(M1, shift(device.bottom, origin), nets["bottom"])
+                continue
+            for strip, net in zip(device.strips, nets["strips"]):
+                drawing.register(M1, shift(strip, origin), net)
+            for pad in device.pads_top + device.pads_bottom:
+                drawing.register(M1, shift(pad, origin), nets["gate"])
+        # Merged implants and wells over the row's devices
+        for layer in row.implants:
+            shapes = [shift(s, (ox, oy + row.bottom)) for d, ox, oy, _ in row.placed
+                      for s in d.shapes.get(layer, [])]
+            if layer == NWELL:
+                shapes += [shift(d.bbox, (ox, oy + row.bottom)) for d, ox, oy, _ in row.placed
+                           if d.kind == "ntap"]
+            if shapes:
+                drawing.rect(layer, min(s[0] for s in shapes), min(s[1] for s in shapes),
+                             max(s[2] for s in shapes), max(s[3] for s in shapes))
+        if row.kind != "islands":
+            device = row.placed[0][0]
+            for layer in (NSDM,):
+                shapes = [shift(s, (ox, oy + row.bottom)) for d, ox, oy, _ in row.placed
+                          for s in d.shapes.get(layer, [])]
+                drawing.rect(layer, min(s[0] for s in shapes), min(s[1] for s in shapes),
+                             max(s[2] for s in shapes), max(s[3] for s in shapes))
+
+    # Tap strips under the rows, joined to the end taps in local interconnect
+    for row in layout_rows:
+        if row.name not in TAP_STRIP_ROWS:
+            continue
+        well = row.name == "pmos"
+        taps = [(ox, oy + row.bottom) for d, ox, oy, _ in row.placed if d.kind in ("ptap", "ntap")]
+        x0, x1 = min(t[0] for t in taps), max(t[0] for t in taps)
+        y0, y1 = row.bottom - 1.05, row.bottom - 0.6
+        drawing.rect(TAP, x0 - 0.25, y0, x1 + 0.25, y1)
+        count = int((x1 - x0) / 0.5) + 1
+        for i in range(count):
+            drawing.square(LICON, x0 + i * (x1 - x0) / (count - 1), (y0 + y1) / 2, 0.17)
+        drawing.rect(LI, x0 - 0.165, (y0 + y1) / 2 - 0.165, x1 + 0.165, (y0 + y1) / 2 + 0.165)
+        drawing.rect(NSDM if well else PSDM, x0 - 0.375, y0 - 0.125, x1 + 0.375, y1 + 0.125)
+        if well:
+            drawing.rect(NWELL, x0 - 0.43, y0 - 0.18, x1 + 0.43, row.bottom + 0.5)
+        for x, y in taps:
+            drawing.rect(LI, x - 0.165, (y0 + y1) / 2, x + 0.165, y + 0.6)
+
+    # Dummies: gates to the outer strips, all strips joined
+    for device, ox, oy in dummies:
+        row = next(r for r in layout_rows if any(p[0] is device and abs(p[1] - ox) < 1e-6
+                                                 for p in r.placed))
+        oy += row.bottom
+        left, middle, right = (shift(s, (ox, oy)) for s in device.strips)
+        top_pad = shift(device.pads_top[0], (ox, oy))
+        bottom_pad = shift(device.pads_bottom[0], (ox, oy))
+        drawing.rect(M1, top_pad[2] - 0.085, right[3] - 0.1, right[2], top_pad[3], "VSS")
+        drawing.rect(M1, left[0], bottom_pad[1], bottom_pad[0] + 0.085, left[1] + 0.1, "VSS")
+        centre_y = (middle[1] + middle[3]) / 2
+        drawing.rect(M1, left[0], centre_y - 0.15, right[2], centre_y + 0.15, "VSS")
+
+    return library, top, drawing, layout_rows, channels, total_height, centre, devices
+
+
+def shift(r, origin):
+    return (snap(r[0] + origin[0]), snap(r[1] + origin[1]), snap(r[2] + origin[0]),
+            snap(r[3] + origin[1]))
+
+
+def via_array(drawing, kind, x0, x1, y0, y1, net):
+    """Vias of one kind filling a rectangle, with their landing pads."""
+    size, pitch, draw = {2: (0.2, 0.45, drawing.via2), 3: (0.2, 0.45, drawing.via3)}[kind]
+    nx = max(1, int((x1 - x0 - 0.4) / pitch) + 1)
+    ny = max(1, int((y1 - y0 - 0.4) / pitch) + 1)
+    for i in range(nx):
+        for j in range(ny):
+            draw((x0 + x1) / 2 + (i - (nx - 1) / 2) * pitch, (y0 + y1) / 2 + (j - (ny - 1) / 2) * pitch,
+                 net)
+
+
+STRAP_ORDER = ["DP", "DN", "GP", "GN", "VCASP", "VCASN", "VFB", "IQ", "ISENSE", "IGAIN", "LOOP_EN",
+               "PD"]
+CP_STRAPS = (2.5, 10.5, 18.5)  # from the centre, each side
+CN_STRAPS = (6.5, 14.5, 22.5)
+
+
+def wire(library, top, drawing, layout_rows, channels, total_height, centre, devices):
+    places = defaultdict(int)
+    segments = defaultdict(list)  # net: [(x0, x1, y, width)] metal2 tracks that may reach a strap
+
+    # CHANNEL TRACKS AND STUBS
+    for channel in channels:
+        base = channel["top"] - channel["margin"]
+        xs = defaultdict(list)
+        for x0, x1, y_end, direction, net in channel["terminals"]:
+            track_y = base + channel["tracks"][net][0]
+            xc = (x0 + x1) / 2
+            if direction == "up":
+                drawing.rect(M1, x0, y_end - 0.1, x1, track_y + 0.16, net)
+            else:
+                drawing.rect(M1, x0, track_y - 0.16, x1, y_end + 0.1, net)
+            near = [x for x in xs[net] if abs(x - xc) < 0.4]
+            if near:
+                drawing.rect(M1, min(near[0], xc) - 0.16, track_y - 0.16, max(near[0], xc) + 0.16,
+                             track_y + 0.16, net)
+            else:
+                drawing.via1(xc, track_y, net)
+                xs[net].append(xc)
+        for net, (offset, width) in channel["tracks"].items():
+            places[net] += 1
+            segments[net].append([min(xs[net]) - 0.16, max(xs[net]) + 0.16, base + offset, width])
+
+    # INNER LEVELS OF THE OUTPUT ARRAY
+    array = {row.kind: row for row in layout_rows if row.kind != "islands"}
+    level_y = {}
+    for kind, row in array.items():
+        y_centre = row.bottom + row.centre_y
+        groups = defaultdict(list)
+        for x, net, level in dict.fromkeys((round(x, 3), net, level) for x, net, level in row.inner):
+            y = y_centre + LEVELS[kind][level][0]
+            drawing.via1(x, y, net)
+            groups[(net, level)].append(x)
+        for (net, level), xs in groups.items():
+            y, width = y_centre + LEVELS[kind][level][0], LEVELS[kind][level][1]
+            level_y[(kind, net)] = y
+            if net == "CR":
+                continue
+            if kind == "cascode" and level == "DP":
+                parts = [[x for x in xs if x < centre], [x for x in xs if x > centre]]
+            else:
+                parts = [xs]
+            straps = CP_STRAPS if net == "CP" else CN_STRAPS if net == "CN" else ()
+            for part in parts:
+                low = min(part + [centre - s for s in straps]) - 0.3
+                high = max(part + [centre + s for s in straps]) + 0.3
+                drawing.rect(M2, low, y - width / 2, high, y + width / 2, net)
+
+    # Cascode sources down to the output drains
+    for net, offsets in (("CP", CP_STRAPS), ("CN", CN_STRAPS)):
+        upper, lower = level_y[("cascode", net)], level_y[("output", net)]
+        for sign in (-1, 1):
+            for offset in offsets:
+                x = centre + sign * offset
+                drawing.via2(x, upper, net)
+                drawing.via2(x, lower, net)
+                drawing.rect(M3, x - 0.25, lower, x + 0.25, upper, net)
+
+    # Replica drain up to the replica cascode source
+    upper, lower = level_y[("cascode", "CR")], level_y[("output", "CR")]
+    drawing.via2(centre, upper, "CR")
+    drawing.via2(centre, lower, "CR")
+    drawing.rect(M3, centre - 0.2, lower, centre + 0.2, upper, "CR")
+
+    # Metal4 plates: drains of the cascodes, sources of the output pair
+    plates = {}
+    cascode, output = array["cascode"], array["output"]
+    split = (level_y[("cascode", "DP")] + level_y[("cascode", "DN")]) / 2
+    plates["DP"] = (split + 0.2, split + 3.4)
+    plates["DN"] = (split - 3.4, split - 0.2)
+    plates["VSS"] = (output.bottom, plates["DN"][0] - 0.4)
+    for net in ("DP", "DN"):
+        for unit, ox in cascode.units:
+            if unit == ("A" if net == "DP" else "B"):
+                drawing.via2(ox, level_y[("cascode", net)], net)
+                drawing.via3(ox, level_y[("cascode", net)], net)
+    vss_y = level_y[("output", "VSS")]
+    for unit, ox in output.units:
+        for x in (ox - 0.48,):
+            drawing.via2(x, vss_y, "VSS")
+            drawing.via3(x, vss_y, "VSS")
+    for net in plates:
+        places[net] += 1
+
+    # CAPACITOR CELLS
+    capacitors = []
+    for name, top_net, bottom_net, column in CAPACITORS:
+        device = devices[name]
+        if device.cell.name not in {c.name for c in library.cells}:
+            library.add(device.cell)
+        rotated = [rotate(r) for r in (device.bbox, device.top, device.bottom)]
+        capacitors.append([device, rotated, top_net, bottom_net, column])
+        places[top_net] += 1
+        places[bottom_net] += 1
+
+    # BUS
+    nets = [n for n in places if places[n] >= 2 or n in PORTS]
+    order = [n for n in STRAP_ORDER if n in nets] + sorted(n for n in nets if n not in STRAP_ORDER
+                                                           and n not in ("VDD", "VSS")) + ["VDD", "VSS"]
+    x = max(row.right for row in layout_rows) + 2.0
+    straps = {}
+    for net in order:
+        width = WIDE_STRAP.get(net, STRAP)
+        straps[net] = (x, x + width)
+        x += width + 0.5
+    bus_right = x - 0.5
+    extent = defaultdict(list)
+
+    for net, parts in segments.items():
+        for x0, x1, y, width in parts:
+            if net in straps:
+                s0, s1 = straps[net]
+                x0, x1 = min(x0, s0), max(x1, s1)
+                via_array(drawing, 2, s0, s1, y - width / 2, y + width / 2, net)
+                extent[net].append(y)
+            drawing.rect(M2, x0, y - width / 2, x1, y + width / 2, net)
+
+    left_edge = min(row.left for row in layout_rows)
+    for net, (y0, y1) in plates.items():
+        s0, s1 = straps[net]
+        drawing.rect(M4, centre - 26 * CASCODE_PITCH - 0.5, y0, s1, y1, net)
+        via_array(drawing, 3, s0, s1, y0, y1, net)
+        extent[net] += [y0 + 0.4, y1 - 0.4]
+
+    # Capacitor columns: left of the bus below the array, right of the bus
+    forbidden = (plates["VSS"][0] - 1.0, plates["DP"][1] + 1.0)
+    columns = {"left": [], "right": []}
+    for cap in capacitors:
+        columns[cap[4]].append(cap)
+    y = 1.0
+    for cap in columns["left"]:
+        device, (bbox, plate, strip), top_net, bottom_net, _ = cap
+        ox = straps[order[0]][0] - 1.5 - bbox[2]
+        oy = y - bbox[1]
+        y += bbox[3] - bbox[1] + 1.2
+        place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, "left",
+                        forbidden)
+    y = 1.0
+    for cap in columns["right"]:
+        device, (bbox, plate, strip), top_net, bottom_net, _ = cap
+        ox = bus_right + 0.6 - bbox[0]
+        oy = y - bbox[1]
+        y += bbox[3] - bbox[1] + 1.2
+        place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, "right",
+                        forbidden)
+
+    # Straps and port labels
+    for net in order:
+        s0, s1 = straps[net]
+        ys = extent[net] or [total_height / 2]
+        y0, y1 = min(ys) - 0.5, max(ys) + 0.5
+        if net in PORTS:
+            y1 = max(y1, total_height - 0.5)
+        drawing.rect(M3, s0, y0, s1, y1, net)
+        if net in PORTS:
+            drawing.label(M3, (s0 + s1) / 2, y1 - 0.3, net)
+    return straps
+
+
+def rotate(r):
+    """Quarter turn anticlockwise, so the bottom plate's metal4 strip runs along the top."""
+    return (snap(-r[3]), snap(r[0]), snap(-r[1]), snap(r[2]))
+
+
+def place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, side,
+                    forbidden):
+    top.add(gdstk.Reference(device.cell, (snap(ox), snap(oy)), rotation=1.5707963267948966))
+    bbox, plate, strip = (shift(rotate(r), (ox, oy)) for r in (device.bbox, device.top, device.bottom))
+    drawing.register(M4, plate, top_net)
+    drawing.register(M4, strip, bottom_net)
+    drawing.register(M3, bbox, bottom_net)
+    # Top plate wire at a height clear of the array's metal4 plates
+    below = (plate[1] + 0.6, min(plate[3], forbidden[0]) - 0.6)
+    above = (max(plate[1], forbidden[1]) + 0.6, plate[3] - 0.6)
+    low, high = max(below, above, key=lambda part: part[1] - part[0])
+    y = (low + high) / 2
+    s0, s1 = straps[top_net]
+    if side == "left":
+        drawing.rect(M4, plate[2] - 0.5, y - 0.5, s1, y + 0.5, top_net)
+    else:
+        drawing.rect(M4, s0, y - 0.5, plate[0] + 0.5, y + 0.5, top_net)
+    via_array(drawing, 3, s0, s1, y - 0.5, y + 0.5, top_net)
+    extent[top_net].append(y)
+    s0, s1 = straps[bottom_net]
+    y = (strip[1] + strip[3]) / 2
+    if side == "left":
+        drawing.rect(M4, strip[2] - 0.3, strip[1], s1, strip[3], bottom_net)
+        via_array(drawing, 3, s0, s1, strip[1], strip[3], bottom_net)
+    else:
+        # The bottom plate's metal3 meets the VSS strap directly
+        assert bottom_net == "VSS"
+        drawing.rect(M3, s0, bbox[1], bbox[0] + 0.5, bbox[3], bottom_net)
+    extent[bottom_net].append(y)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(folder, exist_ok=True)
+    library, top, drawing, layout_rows, channels, height, centre, devices = build(folder)
+    wire(library, top, drawing, layout_rows, channels, height, centre, devices)
+    errors = drawing.check()
+    for error in errors[:40]:
+        print("layout:", error, file=sys.stderr)
+    library.add(top)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    path = os.path.join(folder, "pa_core.gds")
+    library.write_gds(path)
+    print(f"{path}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if errors:
+        sys.exit(f"{len(errors)} shorts or spacing errors between nets")
+
+
+if __name__ == "__main__":
+    main()
