@@ -51,9 +51,10 @@ GAP = 0.45  # between device islands
 CASCODE_PITCH = 1.6
 TRACK = 0.4
 TRACK_SPACE = 0.4
-WIDE_TRACK = {"GP": 0.8, "GN": 0.8, "VSS": 0.6, "VDD": 0.6}
+WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6}
+WIDE_SPACE = {"GP": 2.0, "GN": 2.0}  # keeps the gate tracks of the two sides apart
 STRAP = 0.6
-WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.5, "GN": 1.5, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
+WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.0, "GN": 1.0, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
 PORTS = ["VDD", "VSS", "GP", "GN", "VFB", "DP", "DN", "IQ", "ISENSE", "IGAIN", "LOOP_EN", "PD"]
 
 
@@ -262,7 +263,7 @@ def output_sequence(per_side):
 
 # ROWS
 class Row:
-    def __init__(self, name, kind, items, x_start=1.0, implants=()):
+    def __init__(self, name, kind, items, x_start=0.0, implants=()):
         self.name, self.kind, self.items = name, kind, items
         self.x_start, self.implants = x_start, implants
         self.placed = []  # (device, x, y relative to the row bottom, nets)
@@ -271,8 +272,9 @@ class Row:
         self.bottom = 0.0
 
 
-def place_islands(row, devices):
-    x = row.x_start
+def place_islands(row, devices, right):
+    """Islands side by side, ending a set distance short of the right edge of the array."""
+    x = 0.0
     previous = None
     for device, nets in row.items:
         device = devices[device]
@@ -281,8 +283,10 @@ def place_islands(row, devices):
         row.placed.append((device, x - device.bbox[0], -device.bbox[1], nets))
         x += device.bbox[2] - device.bbox[0]
         previous = device
+    offset = right - row.x_start - x
+    row.placed = [(d, ox + offset, oy, nets) for d, ox, oy, nets in row.placed]
     row.height = max(d.bbox[3] - d.bbox[1] for d, *_ in row.placed)
-    row.right = x
+    row.left, row.right = offset, offset + x
     for device, ox, oy, nets in row.placed:
         if device.kind.startswith("res"):
             top, bottom = device.top, device.bottom
@@ -424,7 +428,7 @@ def rows():
         Row("cascode", "cascode", cascode),
         Row("output", "output", cascode),
         Row("sense", "islands", sense, implants=(NSDM, LVTN)),
-        Row("loop", "islands", loop, x_start=1.7, implants=(NSDM, LVTN)),
+        Row("loop", "islands", loop, x_start=0.0, implants=(NSDM, LVTN)),
         Row("mirror", "islands", mirror, implants=(NSDM,)),
         Row("switches", "islands", switches, implants=(NSDM,)),
         Row("resistors", "islands", resistors, implants=((86, 20), PSDM, (95, 20))),
@@ -462,8 +466,8 @@ def channel_tracks(upper, lower):
         width = WIDE_TRACK.get(net, TRACK)
         y -= width / 2
         tracks[net] = (y, width)
-        y -= width / 2 + TRACK_SPACE
-    return tracks, -y - TRACK_SPACE if order else 0.0
+        y -= width / 2 + WIDE_SPACE.get(net, TRACK_SPACE)
+    return tracks, -y - WIDE_SPACE.get(order[-1], TRACK_SPACE) if order else 0.0
 
 
 def build(folder):
@@ -481,11 +485,16 @@ def build(folder):
         height = heights.get(row.name, 1.6)
         devices["ptap"] = tap_cell(f"pa_core_ptap_{row.name}", height, False)
         devices["ntap"] = tap_cell(f"pa_core_ntap_{row.name}", height, True)
-        if row.kind == "islands":
-            place_islands(row, devices)
-            row.left = row.x_start
-        else:
+        if row.kind != "islands":
             place_array(row, devices, centre, dummies)
+    right = max(row.right for row in layout_rows if row.kind != "islands")
+    for row in layout_rows:
+        heights = {"pmos": 3.5, "sense": 2.5}
+        height = heights.get(row.name, 1.6)
+        devices["ptap"] = tap_cell(f"pa_core_ptap_{row.name}", height, False)
+        devices["ntap"] = tap_cell(f"pa_core_ntap_{row.name}", height, True)
+        if row.kind == "islands":
+            place_islands(row, devices, right)
 
     # Channel above each row and one below the last
     channels = []
@@ -663,7 +672,18 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
             for part in parts:
                 low = min(part + [centre - s for s in straps]) - 0.3
                 high = max(part + [centre + s for s in straps]) + 0.3
-                drawing.rect(M2, low, y - width / 2, high, y + width / 2, net)
+                if net in ("DP", "DN") and part[-1] == xs[-1]:
+                    segments[net].append([low, high, y, width])
+                    places[net] += 1
+                else:
+                    drawing.rect(M2, low, y - width / 2, high, y + width / 2, net)
+            if len(parts) == 2:
+                # Metal4 bridge over the replica joins the two halves
+                ends = (max(parts[0]) + 0.1, min(parts[1]) - 0.1)
+                for x in ends:
+                    drawing.via2(x, y, net)
+                    drawing.via3(x, y, net)
+                drawing.rect(M4, ends[0] - 0.25, y - 0.25, ends[1] + 0.25, y + 0.25, net)
 
     # Cascode sources down to the output drains
     for net, offsets in (("CP", CP_STRAPS), ("CN", CN_STRAPS)):
@@ -681,19 +701,11 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
     drawing.via2(centre, lower, "CR")
     drawing.rect(M3, centre - 0.2, lower, centre + 0.2, upper, "CR")
 
-    # Metal4 plates: drains of the cascodes, sources of the output pair
+    # Metal4 plate over the sources of the output pair
     plates = {}
     cascode, output = array["cascode"], array["output"]
-    split = (level_y[("cascode", "DP")] + level_y[("cascode", "DN")]) / 2
-    plates["DP"] = (split + 0.2, split + 3.4)
-    plates["DN"] = (split - 3.4, split - 0.2)
-    plates["VSS"] = (output.bottom, plates["DN"][0] - 0.4)
-    for net in ("DP", "DN"):
-        for unit, ox in cascode.units:
-            if unit == ("A" if net == "DP" else "B"):
-                drawing.via2(ox, level_y[("cascode", net)], net)
-                drawing.via3(ox, level_y[("cascode", net)], net)
     vss_y = level_y[("output", "VSS")]
+    plates["VSS"] = (output.bottom, vss_y + 0.6)
     for unit, ox in output.units:
         for x in (ox - 0.48,):
             drawing.via2(x, vss_y, "VSS")
@@ -742,7 +754,7 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         extent[net] += [y0 + 0.4, y1 - 0.4]
 
     # Capacitor columns: left of the bus below the array, right of the bus
-    forbidden = (plates["VSS"][0] - 1.0, plates["DP"][1] + 1.0)
+    forbidden = (plates["VSS"][0] - 1.0, plates["VSS"][1] + 1.0)
     columns = {"left": [], "right": []}
     for cap in capacitors:
         columns[cap[4]].append(cap)
@@ -768,8 +780,6 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         s0, s1 = straps[net]
         ys = extent[net] or [total_height / 2]
         y0, y1 = min(ys) - 0.5, max(ys) + 0.5
-        if net in PORTS:
-            y1 = max(y1, total_height - 0.5)
         drawing.rect(M3, s0, y0, s1, y1, net)
         if net in PORTS:
             drawing.label(M3, (s0 + s1) / 2, y1 - 0.3, net)
