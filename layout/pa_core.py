@@ -263,8 +263,9 @@ def output_sequence(per_side):
 
 # ROWS
 class Row:
-    def __init__(self, name, kind, items, x_start=0.0, implants=()):
-        self.name, self.kind, self.items = name, kind, items
+    def __init__(self, name, kind, items, x_start=0.0, implants=(), hanging=()):
+        self.name, self.kind, self.items, self.hanging = name, kind, items, hanging
+        self.jumpers = []
         self.x_start, self.implants = x_start, implants
         self.placed = []  # (device, x, y relative to the row bottom, nets)
         self.terminals = []  # (x0, x1, y, direction, net)
@@ -298,6 +299,23 @@ def place_islands(row, devices, right):
             row.terminals.append((strip[0] + ox, strip[2] + ox, strip[1] + oy, "down", net))
         for pad in device.pads_top:
             row.terminals.append((pad[0] + ox, pad[2] + ox, pad[3] + oy, "up", nets["gate"]))
+
+
+def hang_resistors(row, devices):
+    """Resistor bars topped level with the row, right of it, bottoms joined in pairs."""
+    x = row.right + 2.0
+    bars = []
+    for name, nets in row.hanging:
+        device = devices[name]
+        ox, oy = x - device.bbox[0], row.height - device.bbox[3]
+        row.placed.append((device, ox, oy, nets))
+        top = device.top
+        middle = (top[0] + top[2]) / 2 + ox
+        row.terminals.append((middle - 0.15, middle + 0.15, top[3] + oy, "up", nets["top"]))
+        bars.append(shift(device.bottom, (ox, oy)))
+        x += device.bbox[2] - device.bbox[0] + 0.9
+    for (first, second), (_, nets) in zip(zip(bars[::2], bars[1::2]), row.hanging[::2]):
+        row.jumpers.append(((first[0], first[1], second[2], first[1] + 0.6), nets["bottom"]))
 
 
 UNIT_NETS = {
@@ -417,21 +435,24 @@ def rows():
 
     resistors = [res("r25", "VDD", "RCP"), res("r25", "VCASP", "RCP"),
                  res("r25", "VCASN", "RCN"), res("r25", "VDD", "RCN"),
-                 res("r25", "ISENSE", "RSP"), res("r25", "GSP", "RSP"),
-                 res("r25", "GSN", "RSN"), res("r25", "ISENSE", "RSN"),
                  res("r15", "VDD", "VCAS"), res("r06", "IQ", "VFB"),
                  res("r20", "PD", "RPD1"), res("r20", "RPD2", "RPD1"), res("r20", "RPD2", "PD_FILTERED")]
+
+    # Sense gate resistors hang from the sense row's channel, right of the row, so that GSP and
+    # GSN stay a few microns long
+    gate_resistors = [res("r25", "ISENSE", "RSP"), res("r25", "GSP", "RSP"),
+                      res("r25", "GSN", "RSN"), res("r25", "ISENSE", "RSN")]
 
     cascode = output_sequence(25)
     return [
         Row("pmos", "islands", pmos, implants=(PSDM, NWELL)),
         Row("cascode", "cascode", cascode),
         Row("output", "output", cascode),
-        Row("sense", "islands", sense, implants=(NSDM, LVTN)),
-        Row("loop", "islands", loop, x_start=0.0, implants=(NSDM, LVTN)),
-        Row("mirror", "islands", mirror, implants=(NSDM,)),
-        Row("switches", "islands", switches, implants=(NSDM,)),
-        Row("resistors", "islands", resistors, implants=((86, 20), PSDM, (95, 20))),
+        Row("sense", "islands", sense, x_start=HANG, implants=(NSDM, LVTN), hanging=gate_resistors),
+        Row("loop", "islands", loop, x_start=HANG, implants=(NSDM, LVTN)),
+        Row("mirror", "islands", mirror, x_start=HANG, implants=(NSDM,)),
+        Row("switches", "islands", switches, x_start=HANG, implants=(NSDM,)),
+        Row("resistors", "islands", resistors, x_start=HANG, implants=RESISTOR_IMPLANTS),
     ]
 
 
@@ -444,13 +465,15 @@ CAPACITORS = [
     ("c30", "VCASN", "VSS", "right"),
     ("c12", "DP", "VCASP", "left"),
     ("c12", "DN", "VCASN", "left"),
-    ("c3", "GP", "GSP", "left"),
-    ("c3", "GN", "GSN", "left"),
+    ("c3", "GP", "GSP", "local"),
+    ("c3", "GN", "GSN", "local"),
     ("c12", "SS", "VSS", "left"),
     ("c12", "SR", "VSS", "left"),
     ("c10", "VCAS", "VSS", "left"),
 ]
 RING_ROW = "sense"
+HANG = 11.0  # room under the array's right end for the hanging resistors
+RESISTOR_IMPLANTS = ((86, 20), PSDM, (95, 20))
 TAP_STRIP_ROWS = ("pmos", "cascode", "output", "loop", "mirror", "switches")
 
 
@@ -495,6 +518,8 @@ def build(folder):
         devices["ntap"] = tap_cell(f"pa_core_ntap_{row.name}", height, True)
         if row.kind == "islands":
             place_islands(row, devices, right)
+        if row.hanging:
+            hang_resistors(row, devices)
 
     # Channel above each row and one below the last
     channels = []
@@ -566,6 +591,43 @@ def build(folder):
                 drawing.rect(layer, min(s[0] for s in shapes), min(s[1] for s in shapes),
                              max(s[2] for s in shapes), max(s[3] for s in shapes))
 
+    # Hanging resistors: bottom jumpers and merged implants
+    for row in layout_rows:
+        for (x0, y0, x1, y1), net in row.jumpers:
+            drawing.rect(M1, x0, y0 + row.bottom, x1, y1 + row.bottom, net)
+        hanging = [(d, ox, oy) for d, ox, oy, _ in row.placed[len(row.placed) - len(row.hanging):]] \
+            if row.hanging else []
+        for layer in RESISTOR_IMPLANTS if hanging else ():
+            shapes = [shift(r, (ox, oy + row.bottom)) for d, ox, oy in hanging for r in d.shapes[layer]]
+            drawing.rect(layer, min(r[0] for r in shapes), min(r[1] for r in shapes),
+                         max(r[2] for r in shapes), max(r[3] for r in shapes))
+
+    # Guard ring round the sense row, joined to the row's end taps
+    row = next(r for r in layout_rows if r.name == RING_ROW)
+    x0, y0 = row.left - 1.45, row.bottom - 1.45
+    x1, y1 = row.right + 1.45, row.bottom + row.height + 1.45
+    for side in ((x0, y0, x1, y0 + 0.45), (x0, y1 - 0.45, x1, y1),
+                 (x0, y0, x0 + 0.45, y1), (x1 - 0.45, y0, x1, y1)):
+        drawing.rect(TAP, *side)
+        drawing.rect(PSDM, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+        horizontal = side[2] - side[0] > side[3] - side[1]
+        length = (side[2] - side[0]) if horizontal else (side[3] - side[1])
+        count = int((length - 1.4) / 0.5) + 1
+        cx, cy = (side[0] + side[2]) / 2, (side[1] + side[3]) / 2
+        for i in range(count):
+            offset = (i - (count - 1) / 2) * (length - 1.4) / max(count - 1, 1)
+            drawing.square(LICON, cx + offset if horizontal else cx, cy if horizontal else cy + offset,
+                           0.17)
+        if horizontal:
+            drawing.rect(LI, side[0] + 0.06, cy - 0.165, side[2] - 0.06, cy + 0.165)
+        else:
+            drawing.rect(LI, cx - 0.165, side[1] + 0.06, cx + 0.165, side[3] - 0.06)
+    for device, ox, oy, _ in row.placed:
+        if device.kind == "ptap":
+            tx, ty = ox, oy + row.bottom + (device.diff[3] - device.diff[1]) / 2
+            edge = x0 + 0.3 if tx < (x0 + x1) / 2 else x1 - 0.3
+            drawing.rect(LI, min(edge, tx), ty - 0.165, max(edge, tx), ty + 0.165)
+
     # Tap strips under the rows, joined to the end taps in local interconnect
     for row in layout_rows:
         if row.name not in TAP_STRIP_ROWS:
@@ -625,10 +687,44 @@ CN_STRAPS = (6.5, 14.5, 22.5)
 
 def wire(library, top, drawing, layout_rows, channels, total_height, centre, devices):
     places = defaultdict(int)
+    extra = defaultdict(list)  # (channel, net): points that a track must reach besides its stubs
     segments = defaultdict(list)  # net: [(x0, x1, y, width)] metal2 tracks that may reach a strap
 
+    # COUPLING CAPACITORS OVER THE SENSE ROW'S CHANNEL
+    index = next(i for i, row in enumerate(layout_rows) if row.name == RING_ROW)
+    channel = channels[index]
+    base = channel["top"] - channel["margin"]
+    x = layout_rows[index].right - 0.5
+    for name, top_net, bottom_net, column in reversed(CAPACITORS):
+        if column != "local":
+            continue
+        device = devices[name]
+        if device.cell.name not in {c.name for c in library.cells}:
+            library.add(device.cell)
+        y_top = base + channel["tracks"][top_net][0]
+        y_bottom = base + channel["tracks"][bottom_net][0]
+        bbox = device.bbox
+        ox, oy = x - 1.7 - bbox[2], (y_top + y_bottom) / 2 - (bbox[1] + bbox[3]) / 2
+        top.add(gdstk.Reference(device.cell, (snap(ox), snap(oy))))
+        plate, strip, outline = (shift(r, (ox, oy)) for r in (device.top, device.bottom, bbox))
+        drawing.register(M4, plate, top_net)
+        drawing.register(M4, strip, bottom_net)
+        drawing.register(M3, outline, bottom_net)
+        for net, start, stack_x, y in ((top_net, plate[0] + 0.3, outline[0] - 1.7, y_top),
+                                       (bottom_net, strip[2] - 0.3, outline[2] + 1.7, y_bottom)):
+            pad = plate if net == top_net else strip
+            level = min(max(y, pad[1] + 0.25), pad[3] - 0.25)
+            drawing.rect(M4, min(start, stack_x) - 0.25, level - 0.25, max(start, stack_x) + 0.25,
+                         level + 0.25, net)
+            drawing.rect(M4, stack_x - 0.25, min(level, y) - 0.25, stack_x + 0.25, max(level, y) + 0.25,
+                         net)
+            drawing.via3(stack_x, y, net)
+            drawing.via2(stack_x, y, net)
+            extra[(index, net)].append(stack_x)
+        x = outline[0] - 1.7 - 1.0
+
     # CHANNEL TRACKS AND STUBS
-    for channel in channels:
+    for index, channel in enumerate(channels):
         base = channel["top"] - channel["margin"]
         xs = defaultdict(list)
         for x0, x1, y_end, direction, net in channel["terminals"]:
@@ -646,6 +742,7 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
                 drawing.via1(xc, track_y, net)
                 xs[net].append(xc)
         for net, (offset, width) in channel["tracks"].items():
+            xs[net] += extra[(index, net)]
             places[net] += 1
             segments[net].append([min(xs[net]) - 0.16, max(xs[net]) + 0.16, base + offset, width])
 
@@ -716,6 +813,8 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
     # CAPACITOR CELLS
     capacitors = []
     for name, top_net, bottom_net, column in CAPACITORS:
+        if column == "local":
+            continue
         device = devices[name]
         if device.cell.name not in {c.name for c in library.cells}:
             library.add(device.cell)
