@@ -14,8 +14,8 @@ MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 # units for the matched pairs), which LVS merges back in parallel; long resistors are drawn as
 # series segments.
 DEVICES = {
-    "out": ("nfet_01v8", dict(w=5, l=0.15, nf=2)),  # output pair and replica, two fingers a unit
-    "cas": ("nfet_01v8", dict(w=4, l=0.15, nf=2)),  # cascodes and replica cascode
+    "out": ("nfet_01v8", dict(w=5, l=0.15, nf=2, viasrc=0, viadrn=0)),  # output pair and replica
+    "cas": ("nfet_01v8", dict(w=4, l=0.15, nf=2, viasrc=0, viadrn=0)),  # cascodes and replica cascode
     "sense": ("nfet_01v8_lvt", dict(w=2, l=0.15, nf=1, botc=0)),  # half of a sense or reference device
     "sbias": ("nfet_01v8_lvt", dict(w=4, l=0.15, nf=1, botc=0)),  # sense bias finger
     "gm": ("nfet_01v8_lvt", dict(w=2, l=0.5, nf=1, botc=0)),  # half of a transconductor device
@@ -51,8 +51,8 @@ GAP = 0.45  # between device islands
 CASCODE_PITCH = 1.6
 TRACK = 0.4
 TRACK_SPACE = 0.4
-WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6}
-WIDE_SPACE = {"GP": 2.0, "GN": 2.0}  # keeps the gate tracks of the two sides apart
+WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6, "GSP": 0.2, "GSN": 0.2}
+WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2}  # keeps the two sides' tracks apart
 STRAP = 0.6
 WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.0, "GN": 1.0, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
 PORTS = ["VDD", "VSS", "GP", "GN", "VFB", "DP", "DN", "IQ", "ISENSE", "IGAIN", "LOOP_EN", "PD"]
@@ -127,6 +127,13 @@ class Device:
             self.diff = diff
             self.strips = sorted((r for r in shapes[M1] if r[1] < diff[3] and r[3] > diff[1]),
                                  key=lambda r: r[0])
+            # Source and drain left in local interconnect, contacted only where a level is taken
+            self.local = not self.strips
+            if self.local:
+                self.strips = sorted(((snap((r[0] + r[2]) / 2 - 0.115), r[1], snap((r[0] + r[2]) / 2 + 0.115),
+                                       r[3]) for r in shapes[LI] if r[1] < diff[3] and r[3] > diff[1]),
+                                     key=lambda r: r[0])
+                self.li_pads = [r for r in shapes[LI] if r[1] >= diff[3] or r[3] <= diff[1]]
             self.pads_top = sorted((r for r in shapes[M1] if r[1] >= diff[3]), key=lambda r: r[0])
             self.pads_bottom = sorted((r for r in shapes[M1] if r[3] <= diff[1]), key=lambda r: r[0])
 
@@ -235,6 +242,7 @@ def tap_cell(name, height, well):
     device.bbox = (snap(x0), snap(y0), snap(x1), snap(y1))
     device.shapes = defaultdict(list)
     device.strips, device.pads_top, device.pads_bottom = [strip], [], []
+    device.local = False
     device.diff = (-0.25, 0, 0.25, height)
     return device
 
@@ -266,6 +274,7 @@ class Row:
     def __init__(self, name, kind, items, x_start=0.0, implants=(), hanging=()):
         self.name, self.kind, self.items, self.hanging = name, kind, items, hanging
         self.jumpers = []
+        self.contacts = []  # (x, y, net) local interconnect up to metal1 on a strip
         self.x_start, self.implants = x_start, implants
         self.placed = []  # (device, x, y relative to the row bottom, nets)
         self.terminals = []  # (x0, x1, y, direction, net)
@@ -351,11 +360,6 @@ def place_array(row, devices, centre, drawing_jobs):
         left, middle_strip, right = device.strips
         if unit == "D":
             drawing_jobs.append((device, ox, oy))
-            if row.kind == "output":
-                for strip in device.strips:
-                    row.inner.append(((strip[0] + strip[2]) / 2 + ox, "VSS", "VSS"))
-            else:
-                row.terminals.append((left[0] + ox, left[2] + ox, left[3] + oy, "up", "VSS"))
             continue
         for pad in device.pads_top:
             row.terminals.append((pad[0] + ox, pad[2] + ox, pad[3] + oy, "up", nets["gate"]))
@@ -365,10 +369,12 @@ def place_array(row, devices, centre, drawing_jobs):
             # Outer strips are free on one side each: left upwards, right downwards
             row.terminals.append((left[0] + ox, left[2] + ox, left[3] + oy, "up", "IQ"))
             row.terminals.append((right[0] + ox, right[2] + ox, right[1] + oy, "down", "IQ"))
-            row.inner.append((ox, "CR", "DP"))
+            row.contacts += [((left[0] + left[2]) / 2 + ox, left[3] + oy - 0.2, "IQ"),
+                             ((right[0] + right[2]) / 2 + ox, right[1] + oy + 0.2, "IQ")]
+            row.inner.append((ox, "CR", "DP", True))
             continue
         for strip, net in zip(device.strips, nets["strips"]):
-            row.inner.append(((strip[0] + strip[2]) / 2 + ox, net, net))
+            row.inner.append(((strip[0] + strip[2]) / 2 + ox, net, net, True))
     row.left = centre - middle * pitch + device.bbox[0]
     row.right = centre + middle * pitch + device.bbox[2]
 
@@ -379,7 +385,7 @@ def place_array(row, devices, centre, drawing_jobs):
         row.placed.append((tap, x, ty, {"strips": ["VSS"]}))
         strip = tap.strips[0]
         if row.kind == "output":
-            row.inner.append((x, "VSS", "VSS"))
+            row.inner.append((x, "VSS", "VSS", False))
         else:
             row.terminals.append((strip[0] + x, strip[2] + x, strip[3] + ty, "up", "VSS"))
     row.left -= 1.0 + tap.bbox[2] - tap.bbox[0]
@@ -570,7 +576,7 @@ def build(folder):
                 drawing.register(M1, shift(device.bottom, origin), nets["bottom"])
                 continue
             for strip, net in zip(device.strips, nets["strips"]):
-                drawing.register(M1, shift(strip, origin), net)
+                drawing.register(LI if device.local else M1, shift(strip, origin), net)
             for pad in device.pads_top + device.pads_bottom:
                 drawing.register(M1, shift(pad, origin), nets["gate"])
         # Merged implants and wells over the row's devices
@@ -653,12 +659,21 @@ def build(folder):
                                                  for p in r.placed))
         oy += row.bottom
         left, middle, right = (shift(s, (ox, oy)) for s in device.strips)
-        top_pad = shift(device.pads_top[0], (ox, oy))
-        bottom_pad = shift(device.pads_bottom[0], (ox, oy))
-        drawing.rect(M1, top_pad[2] - 0.085, right[3] - 0.1, right[2], top_pad[3], "VSS")
-        drawing.rect(M1, left[0], bottom_pad[1], bottom_pad[0] + 0.085, left[1] + 0.1, "VSS")
+        top_pad = shift(max(device.li_pads, key=lambda r: r[1]), (ox, oy))
+        bottom_pad = shift(min(device.li_pads, key=lambda r: r[1]), (ox, oy))
+        drawing.rect(LI, top_pad[2] - 0.105, right[3] - 0.1, right[2] - 0.03, top_pad[3], "VSS")
+        drawing.rect(LI, left[0] + 0.03, bottom_pad[1], bottom_pad[0] + 0.105, left[1] + 0.1, "VSS")
         centre_y = (middle[1] + middle[3]) / 2
-        drawing.rect(M1, left[0], centre_y - 0.15, right[2], centre_y + 0.15, "VSS")
+        drawing.rect(LI, left[0] + 0.03, centre_y - 0.15, right[2] - 0.03, centre_y + 0.15, "VSS")
+        # Gate pads alone are under the metal1 minimum area
+        for pad, direction in ((device.pads_top[0], 1), (device.pads_bottom[0], -1)):
+            pad = shift(pad, (ox, oy))
+            y = pad[3] if direction > 0 else pad[1]
+            drawing.rect(M1, pad[0], y - direction * 0.23, pad[2], y + direction * 0.12, "VSS")
+
+        # Local interconnect out to the end tap
+        tap_x = min((p[1] for p in row.placed if p[0].kind == "ptap"), key=lambda x: abs(x - ox))
+        drawing.rect(LI, min(tap_x, ox), centre_y - 0.15, max(tap_x, ox), centre_y + 0.15, "VSS")
 
     return library, top, drawing, layout_rows, channels, total_height, centre, devices
 
@@ -746,14 +761,22 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
             places[net] += 1
             segments[net].append([min(xs[net]) - 0.16, max(xs[net]) + 0.16, base + offset, width])
 
+    for row in layout_rows:
+        for x, y, net in row.contacts:
+            drawing.square(MCON, x, y + row.bottom, 0.17)
+            drawing.rect(M1, x - 0.115, y + row.bottom - 0.16, x + 0.115, y + row.bottom + 0.16, net)
+
     # INNER LEVELS OF THE OUTPUT ARRAY
     array = {row.kind: row for row in layout_rows if row.kind != "islands"}
     level_y = {}
     for kind, row in array.items():
         y_centre = row.bottom + row.centre_y
         groups = defaultdict(list)
-        for x, net, level in dict.fromkeys((round(x, 3), net, level) for x, net, level in row.inner):
+        for x, net, level, contact in dict.fromkeys((round(x, 3), net, level, contact)
+                                                    for x, net, level, contact in row.inner):
             y = y_centre + LEVELS[kind][level][0]
+            if contact:
+                drawing.square(MCON, x, y, 0.17)
             drawing.via1(x, y, net)
             groups[(net, level)].append(x)
         for (net, level), xs in groups.items():
