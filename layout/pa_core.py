@@ -51,8 +51,8 @@ GAP = 0.45  # between device islands
 CASCODE_PITCH = 1.6
 TRACK = 0.4
 TRACK_SPACE = 0.4
-WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6, "GSP": 0.2, "GSN": 0.2}
-WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2}  # keeps the two sides' tracks apart
+WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6}
+WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2, "ISENSE": 1.2}  # keeps the two sides' tracks apart
 STRAP = 0.6
 WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.0, "GN": 1.0, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
 PORTS = ["VDD", "VSS", "GP", "GN", "VFB", "DP", "DN", "IQ", "ISENSE", "IGAIN", "LOOP_EN", "PD"]
@@ -417,7 +417,7 @@ def rows():
     sb = mos("sbias", ["VSN", "ISENSE"], "ISENSE")
     sp, sm = mos("sense", ["SS", "VDD"], "GSP"), mos("sense", ["SS", "VDD"], "GSN")
     fp = mos("sense", ["SR", "VDD"], "ISENSE")
-    sense = [ptap, sb, sp, sm, fp, fp, fp, fp, sm, sp, sb, ptap]
+    sense = [ptap, sb, fp, fp, sp, sm, sm, sp, fp, fp, sb, ptap]
 
     ta, tb = mos("gm", ["NA", "TAIL"], "SS"), mos("gm", ["NY", "TAIL"], "SR")
     vb1, vb0 = mos("rect", ["VB", "VBM"], "VB"), mos("rect", ["VBM", "VSS"], "VBM")
@@ -446,8 +446,8 @@ def rows():
 
     # Sense gate resistors hang from the sense row's channel, right of the row, so that GSP and
     # GSN stay a few microns long
-    gate_resistors = [res("r25", "ISENSE", "RSP"), res("r25", "GSP", "RSP"),
-                      res("r25", "GSN", "RSN"), res("r25", "ISENSE", "RSN")]
+    gate_resistors = [res("r25", "GSP", "RSP"), res("r25", "ISENSE", "RSP"),
+                      res("r25", "ISENSE", "RSN"), res("r25", "GSN", "RSN")]
 
     cascode = output_sequence(25)
     return [
@@ -471,8 +471,8 @@ CAPACITORS = [
     ("c30", "VCASN", "VSS", "right"),
     ("c12", "DP", "VCASP", "left"),
     ("c12", "DN", "VCASN", "left"),
-    ("c3", "GP", "GSP", "local"),
-    ("c3", "GN", "GSN", "local"),
+    ("c3", "GSP", "GP", "local"),
+    ("c3", "GSN", "GN", "local"),
     ("c12", "SS", "VSS", "left"),
     ("c12", "SR", "VSS", "left"),
     ("c10", "VCAS", "VSS", "left"),
