@@ -35,7 +35,7 @@ DEVICES = {
     "c12": ("cap_mim_m3_1", dict(w=12, l=12)),  # cascode upper arm, sense filters
     "c10": ("cap_mim_m3_1", dict(w=10, l=10)),  # replica cascode bypass, PD filter
     "c5": ("cap_mim_m3_1", dict(w=5, l=5)),  # follower gate hold
-    "c3": ("cap_mim_m3_1", dict(w=3, l=3)),  # sense coupling
+    "c3": ("cap_mim_m3_1", dict(w=4.5, l=4.5)),  # sense coupling
 }
 
 # LAYERS
