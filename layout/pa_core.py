@@ -464,11 +464,11 @@ def rows():
 
 # CAPACITORS: (device, top plate net, bottom plate net, column)
 CAPACITORS = [
-    ("c5", "VB", "VSS", "right"),
-    ("c10", "PD_FILTERED", "VSS", "right"),
-    ("c35", "VFB", "VSS", "right"),
-    ("c30", "VCASP", "VSS", "right"),
-    ("c30", "VCASN", "VSS", "right"),
+    ("c5", "VB", "VSS", "left"),
+    ("c10", "PD_FILTERED", "VSS", "left"),
+    ("c35", "VFB", "VSS", "far"),
+    ("c30", "VCASP", "VSS", "far"),
+    ("c30", "VCASN", "VSS", "far"),
     ("c12", "DP", "VCASP", "left"),
     ("c12", "DN", "VCASN", "left"),
     ("c3", "GSP", "GP", "local"),
@@ -877,7 +877,7 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
 
     # Capacitor columns: left of the bus below the array, right of the bus
     forbidden = (plates["VSS"][0] - 1.0, plates["VSS"][1] + 1.0)
-    columns = {"left": [], "right": []}
+    columns = {"left": [], "right": [], "far": []}
     for cap in capacitors:
         columns[cap[4]].append(cap)
     y = 1.0
@@ -897,6 +897,35 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, "right",
                         forbidden)
 
+    # Large capacitors in the free corner under the array, wired over everything in metal5
+    y = 1.0
+    for cap in columns["far"]:
+        device, _, top_net, bottom_net, _ = cap
+        bbox = device.bbox
+        ox, oy = 3.5 - bbox[0], y - bbox[1]
+        y += bbox[3] - bbox[1] + 1.5
+        assert y < output.bottom - 2.0, "large capacitors overrun the corner under the array"
+        top.add(gdstk.Reference(device.cell, (snap(ox), snap(oy))))
+        plate, strip, outline = (shift(r, (ox, oy)) for r in (device.top, device.bottom, bbox))
+        drawing.register(M4, plate, top_net)
+        drawing.register(M4, strip, bottom_net)
+        drawing.register(M3, outline, bottom_net)
+        # Both metal5 landings sit off the capacitor's own via3 arrays, which Magic would
+        # otherwise merge with them into undersized contacts
+        for net, start, low, high in ((top_net, 1.6, plate[1], plate[3]),
+                                      (bottom_net, strip[0] + 1.4, strip[1], strip[3])):
+            s0, s1 = straps[net]
+            level = metal5_level(drawing, net, low + 1.0, high - 1.0, start, (s0 + s1) / 2)
+            if net == bottom_net:
+                drawing.rect(M4, strip[0], level - 0.6, strip[0] + 2.0, level + 0.6, net)
+            else:
+                drawing.rect(M4, 1.0, level - 0.6, plate[0] + 0.5, level + 0.6, net)
+            drawing.via4(start, level, net)
+            drawing.via4((s0 + s1) / 2, level, net)
+            via_array(drawing, 3, s0, s1, level - 0.45, level + 0.45, net)
+            drawing.rect(M5, start - 0.8, level - 0.8, (s0 + s1) / 2 + 0.8, level + 0.8, net)
+            extent[net].append(level)
+
     # Straps and port labels
     for net in order:
         s0, s1 = straps[net]
@@ -906,6 +935,22 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         if net in PORTS:
             drawing.label(M3, (s0 + s1) / 2, y1 - 0.3, net)
     return straps
+
+
+def metal5_level(drawing, net, low, high, x0, x1):
+    """A height for a metal5 wire from x0 to x1 whose metal4 landing at x1 meets nothing else."""
+    def clear(layer, box, space):
+        return all(shape[4] == net or shape[2] + space <= box[0] or box[2] + space <= shape[0] or
+                   shape[3] + space <= box[1] or box[3] + space <= shape[1]
+                   for shape in drawing.netted[layer])
+    middle = (low + high) / 2
+    steps = int((high - low) / 0.2)
+    for k in sorted(range(steps + 1), key=lambda k: abs(low + k * 0.2 - middle)):
+        y = snap(low + k * 0.2)
+        if clear(M5, (x0 - 0.8, y - 0.8, x1 + 0.8, y + 0.8), 1.6) and \
+                clear(M4, (x1 - 0.6, y - 0.6, x1 + 0.6, y + 0.6), 0.3):
+            return y
+    raise SystemExit(f"no metal5 level for {net} between {low} and {high}")
 
 
 def rotate(r):
