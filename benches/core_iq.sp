@@ -1,5 +1,5 @@
-* Output-pair quiescent current a side, 140 uA into IQ, no RF, loop on at gain code 16
-.param iq_in=140u isense_in=10u igain_in=32u
+* Output-pair quiescent current a side against the PTAT IQ input, no RF, loop on at gain code 16
+.param iq_27c=140u isense_27c=10u igain_27c=32u
 
 * SUPPLY AND LOADS
 vsupply vdd 0 {vdd}
@@ -8,10 +8,10 @@ vdn vdd dn 0
 lgp gp vfb 4.25n
 lgn gn vfb 4.25n
 
-* BIAS CURRENTS AS THE BIAS BLOCK AND THE GAIN DAC DELIVER THEM
-iiq vdd iq {iq_in}
-iisense vdd isense {isense_in}
-iigain vdd igain {igain_in}
+* BIAS CURRENTS AS THE BIAS BLOCK AND THE GAIN DAC DELIVER THEM, PTAT
+biq vdd iq i = {iq_27c}*(temper+273.15)/300.15
+bisense vdd isense i = {isense_27c}*(temper+273.15)/300.15
+bigain vdd igain i = {igain_27c}*(temper+273.15)/300.15
 vloop loop_en 0 {vdd}
 vpd pd 0 0
 
@@ -23,7 +23,7 @@ op
 let idq_p_ma = 1e3*i(vdp)
 let idq_n_ma = 1e3*i(vdn)
 let idq_ma = (idq_p_ma + idq_n_ma)/2
-let ratio = 1e-3*idq_ma/@iiq[dc]
-print idq_ma idq_p_ma idq_n_ma ratio v(vfb)
+let iq_ratio = 1e-3*idq_ma/@biq[i]
+print idq_ma idq_p_ma idq_n_ma iq_ratio v(vfb)
 .endc
 .end
