@@ -14,28 +14,28 @@ MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 # units for the matched pairs), which LVS merges back in parallel; long resistors are drawn as
 # series segments.
 DEVICES = {
-    "out": ("nfet_01v8", dict(w=5, l=0.15, nf=2, viasrc=0, viadrn=0)),  # output pair and replica
-    "cas": ("nfet_01v8", dict(w=4, l=0.15, nf=2, viasrc=0, viadrn=0)),  # cascodes and replica cascode
-    "sense": ("nfet_01v8_lvt", dict(w=2, l=0.15, nf=1, botc=0)),  # half of a sense or reference device
-    "sbias": ("nfet_01v8_lvt", dict(w=4, l=0.15, nf=1, botc=0)),  # sense bias finger
-    "gm": ("nfet_01v8_lvt", dict(w=2, l=0.5, nf=1, botc=0)),  # half of a transconductor device
-    "rect": ("nfet_01v8_lvt", dict(w=1, l=0.5, nf=1, botc=0)),  # rectifier finger
+    "output_unit": ("nfet_01v8", dict(w=5, l=0.15, nf=2, viasrc=0, viadrn=0)),  # output, replica
+    "cascode_unit": ("nfet_01v8", dict(w=4, l=0.15, nf=2, viasrc=0, viadrn=0)),  # their cascodes
+    "sense": ("nfet_01v8_lvt", dict(w=2, l=0.15, nf=1, botc=0)),  # half a sense or reference device
+    "sense_bias": ("nfet_01v8_lvt", dict(w=4, l=0.15, nf=1, botc=0)),  # sense bias finger
+    "transconductor": ("nfet_01v8_lvt", dict(w=2, l=0.5, nf=1, botc=0)),  # half a transconductor side
+    "rectifier": ("nfet_01v8_lvt", dict(w=1, l=0.5, nf=1, botc=0)),  # rectifier finger
     "sink": ("nfet_01v8", dict(w=1, l=0.5, nf=1, botc=0)),  # VSN mirror finger
-    "gain": ("nfet_01v8", dict(w=2, l=0.5, nf=1, botc=0)),  # IGAIN mirror finger
+    "gain_mirror": ("nfet_01v8", dict(w=2, l=0.5, nf=1, botc=0)),  # IGAIN mirror finger
     "enable": ("nfet_01v8", dict(w=4, l=0.15, nf=1, botc=0)),  # loop enable switch
-    "clamp2": ("nfet_01v8", dict(w=2, l=0.15, nf=1, botc=0)),  # IQ clamp
-    "clamp1": ("nfet_01v8", dict(w=1, l=0.15, nf=1, botc=0)),  # bias clamps
-    "pmir": ("pfet_01v8", dict(w=4, l=0.5, nf=1, botc=0)),  # pfet mirror finger
-    "r25": ("res_high_po_0p35", dict(w=0.5, l=25)),  # half of a 33 kohm divider or gate resistor
-    "r15": ("res_high_po_0p35", dict(w=1, l=15)),  # replica cascode gate resistor
-    "r20": ("res_high_po_0p35", dict(w=1, l=20)),  # third of the PD filter resistor
-    "r06": ("res_high_po_0p35", dict(w=2, l=0.6)),  # VFB series resistor
-    "c30": ("cap_mim_m3_1", dict(w=30, l=30)),  # cascode gate lower arm
-    "c35": ("cap_mim_m3_1", dict(w=35, l=35)),  # VFB ripple filter
-    "c12": ("cap_mim_m3_1", dict(w=12, l=12)),  # cascode upper arm, sense filters
-    "c10": ("cap_mim_m3_1", dict(w=10, l=10)),  # replica cascode bypass, PD filter
-    "c5": ("cap_mim_m3_1", dict(w=5, l=5)),  # follower gate hold
-    "c3": ("cap_mim_m3_1", dict(w=4.5, l=4.5)),  # sense coupling
+    "clamp_wide": ("nfet_01v8", dict(w=2, l=0.15, nf=1, botc=0)),  # IQ clamp
+    "clamp": ("nfet_01v8", dict(w=1, l=0.15, nf=1, botc=0)),  # bias clamps
+    "pfet_mirror": ("pfet_01v8", dict(w=4, l=0.5, nf=1, botc=0)),  # pfet mirror finger
+    "poly_25": ("res_high_po_0p35", dict(w=0.5, l=25)),  # half of a 33 kohm divider or gate resistor
+    "poly_15": ("res_high_po_0p35", dict(w=1, l=15)),  # replica cascode gate resistor
+    "poly_20": ("res_high_po_0p35", dict(w=1, l=20)),  # third of the PD filter resistor
+    "poly_06": ("res_high_po_0p35", dict(w=2, l=0.6)),  # VFB series resistor
+    "mim_30": ("cap_mim_m3_1", dict(w=30, l=30)),  # cascode gate lower arm
+    "mim_35": ("cap_mim_m3_1", dict(w=35, l=35)),  # VFB ripple filter
+    "mim_12": ("cap_mim_m3_1", dict(w=12, l=12)),  # cascode upper arm, sense filters
+    "mim_10": ("cap_mim_m3_1", dict(w=10, l=10)),  # replica cascode bypass, PD filter
+    "mim_5": ("cap_mim_m3_1", dict(w=5, l=5)),  # follower gate hold
+    "mim_coupling": ("cap_mim_m3_1", dict(w=4.5, l=4.5)),  # sense coupling
 }
 
 # LAYERS
@@ -52,7 +52,8 @@ CASCODE_PITCH = 1.6
 TRACK = 0.4
 TRACK_SPACE = 0.4
 WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6}
-WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2, "ISENSE": 1.2}  # keeps the two sides' tracks apart
+# Extra space below a track keeps the two sides' RF and sense-gate tracks apart
+WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2, "ISENSE": 1.2}
 STRAP = 0.6
 WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.0, "GN": 1.0, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
 PORTS = ["VDD", "VSS", "GP", "GN", "VFB", "DP", "DN", "IQ", "ISENSE", "IGAIN", "LOOP_EN", "PD"]
@@ -130,9 +131,11 @@ class Device:
             # Source and drain left in local interconnect, contacted only where a level is taken
             self.local = not self.strips
             if self.local:
-                self.strips = sorted(((snap((r[0] + r[2]) / 2 - 0.115), r[1], snap((r[0] + r[2]) / 2 + 0.115),
-                                       r[3]) for r in shapes[LI] if r[1] < diff[3] and r[3] > diff[1]),
-                                     key=lambda r: r[0])
+                centres = sorted((r[0] + r[2]) / 2 for r in shapes[LI]
+                                 if r[1] < diff[3] and r[3] > diff[1])
+                strips = [r for r in shapes[LI] if r[1] < diff[3] and r[3] > diff[1]]
+                self.strips = [(snap(x - 0.115), strips[0][1], snap(x + 0.115), strips[0][3])
+                               for x in centres]
                 self.li_pads = [r for r in shapes[LI] if r[1] >= diff[3] or r[3] <= diff[1]]
             self.pads_top = sorted((r for r in shapes[M1] if r[1] >= diff[3]), key=lambda r: r[0])
             self.pads_bottom = sorted((r for r in shapes[M1] if r[3] <= diff[1]), key=lambda r: r[0])
@@ -340,7 +343,7 @@ LEVELS = {
 
 def place_array(row, devices, centre, drawing_jobs):
     """Output or cascode row: the matched sequence with the replica in the centre."""
-    device = devices["out" if row.kind == "output" else "cas"]
+    device = devices["output_unit" if row.kind == "output" else "cascode_unit"]
     pitch = 0.96 if row.kind == "output" else CASCODE_PITCH
     sequence = row.items
     middle = len(sequence) // 2
@@ -406,23 +409,23 @@ def repeat(item, count):
 
 # FLOORPLAN OF THE ROWS
 def rows():
-    pa0, pa1 = mos("pmir", ["VDD", "NA"], "NA"), mos("pmir", ["VDD", "NY"], "NA")
-    pq0, pq1 = mos("pmir", ["VDD", "PQ"], "PQ"), mos("pmir", ["VDD", "VB"], "PQ")
-    po0, po1 = mos("pmir", ["VDD", "NO"], "NO"), mos("pmir", ["VDD", "VFB"], "NO")
+    pa0, pa1 = mos("pfet_mirror", ["VDD", "NA"], "NA"), mos("pfet_mirror", ["VDD", "NY"], "NA")
+    pq0, pq1 = mos("pfet_mirror", ["VDD", "PQ"], "PQ"), mos("pfet_mirror", ["VDD", "VB"], "PQ")
+    po0, po1 = mos("pfet_mirror", ["VDD", "NO"], "NO"), mos("pfet_mirror", ["VDD", "VFB"], "NO")
     ntap = ("ntap", {"strips": ["VDD"]})
     ptap = ("ptap", {"strips": ["VSS"]})
     pmos = [ntap, pa0, pa1, pa1, pa0, pq0, pq1] + repeat(po1, 3) + [po0] + repeat(po1, 6) + \
         [po0] + repeat(po1, 3) + [ntap]
 
-    sb = mos("sbias", ["VSN", "ISENSE"], "ISENSE")
+    sb = mos("sense_bias", ["VSN", "ISENSE"], "ISENSE")
     sp, sm = mos("sense", ["SS", "VDD"], "GSP"), mos("sense", ["SS", "VDD"], "GSN")
     fp = mos("sense", ["SR", "VDD"], "ISENSE")
     sense = [ptap, sb, fp, fp, sp, sm, sm, sp, fp, fp, sb, ptap]
 
-    ta, tb = mos("gm", ["NA", "TAIL"], "SS"), mos("gm", ["NY", "TAIL"], "SR")
-    vb1, vb0 = mos("rect", ["VB", "VBM"], "VB"), mos("rect", ["VBM", "VSS"], "VBM")
-    ny0, ny1 = mos("rect", ["NY", "VSS"], "NY"), mos("rect", ["NO", "VSS"], "NY")
-    dmp = mos("rect", ["VDD", "NY"], "VB")
+    ta, tb = mos("transconductor", ["NA", "TAIL"], "SS"), mos("transconductor", ["NY", "TAIL"], "SR")
+    vb1, vb0 = mos("rectifier", ["VB", "VBM"], "VB"), mos("rectifier", ["VBM", "VSS"], "VBM")
+    ny0, ny1 = mos("rectifier", ["NY", "VSS"], "NY"), mos("rectifier", ["NO", "VSS"], "NY")
+    dmp = mos("rectifier", ["VDD", "NY"], "VB")
     loop = [ptap, ta, tb, tb, ta] + [vb0, vb1] * 5 + [ny0, ny1, dmp, ptap]
 
     def sink(drain):
@@ -431,23 +434,24 @@ def rows():
     mirror = [ptap, kf, kf, kf, ks, kr, ks, kr, sink("VSN"), sink("NA"), sink("NY"), sink("PQ"),
               sink("NO"), sink("VSN"), kr, ks, kr, ks, kf, kf, kf, ptap]
 
-    g0, g1, g2 = (mos("gain", [net, "VSS"], "IGAIN") for net in ("IGAIN", "TE", "NY"))
+    g0, g1, g2 = (mos("gain_mirror", [net, "VSS"], "IGAIN") for net in ("IGAIN", "TE", "NY"))
 
     def clamp(device, net):
         return mos(device, [net, "VSS"], "PD_FILTERED")
     switches = [ptap, g0, g1, g0, g2, g1, g0, g1, mos("enable", ["TAIL", "TE"], "LOOP_EN"),
-                clamp("clamp2", "IQ"), clamp("clamp1", "IGAIN"), clamp("clamp1", "ISENSE"),
-                clamp("clamp1", "VSN"), clamp("clamp1", "VB"), ptap]
+                clamp("clamp_wide", "IQ"), clamp("clamp", "IGAIN"), clamp("clamp", "ISENSE"),
+                clamp("clamp", "VSN"), clamp("clamp", "VB"), ptap]
 
-    resistors = [res("r25", "VDD", "RCP"), res("r25", "VCASP", "RCP"),
-                 res("r25", "VCASN", "RCN"), res("r25", "VDD", "RCN"),
-                 res("r15", "VDD", "VCAS"), res("r06", "IQ", "VFB"),
-                 res("r20", "PD", "RPD1"), res("r20", "RPD2", "RPD1"), res("r20", "RPD2", "PD_FILTERED")]
+    resistors = [res("poly_25", "VDD", "RCP"), res("poly_25", "VCASP", "RCP"),
+                 res("poly_25", "VCASN", "RCN"), res("poly_25", "VDD", "RCN"),
+                 res("poly_15", "VDD", "VCAS"), res("poly_06", "IQ", "VFB"),
+                 res("poly_20", "PD", "RPD1"), res("poly_20", "RPD2", "RPD1"),
+                 res("poly_20", "RPD2", "PD_FILTERED")]
 
     # Sense gate resistors hang from the sense row's channel, right of the row, so that GSP and
     # GSN stay a few microns long
-    gate_resistors = [res("r25", "GSP", "RSP"), res("r25", "ISENSE", "RSP"),
-                      res("r25", "ISENSE", "RSN"), res("r25", "GSN", "RSN")]
+    gate_resistors = [res("poly_25", "GSP", "RSP"), res("poly_25", "ISENSE", "RSP"),
+                      res("poly_25", "ISENSE", "RSN"), res("poly_25", "GSN", "RSN")]
 
     cascode = output_sequence(25)
     return [
@@ -464,22 +468,23 @@ def rows():
 
 # CAPACITORS: (device, top plate net, bottom plate net, column)
 CAPACITORS = [
-    ("c5", "VB", "VSS", "left"),
-    ("c10", "PD_FILTERED", "VSS", "left"),
-    ("c35", "VFB", "VSS", "far"),
-    ("c30", "VCASP", "VSS", "far"),
-    ("c30", "VCASN", "VSS", "far"),
-    ("c12", "DP", "VCASP", "left"),
-    ("c12", "DN", "VCASN", "left"),
-    ("c3", "GSP", "GP", "local"),
-    ("c3", "GSN", "GN", "local"),
-    ("c12", "SS", "VSS", "left"),
-    ("c12", "SR", "VSS", "left"),
-    ("c10", "VCAS", "VSS", "left"),
+    ("mim_5", "VB", "VSS", "left"),
+    ("mim_10", "PD_FILTERED", "VSS", "left"),
+    ("mim_35", "VFB", "VSS", "far"),
+    ("mim_30", "VCASP", "VSS", "far"),
+    ("mim_30", "VCASN", "VSS", "far"),
+    ("mim_12", "DP", "VCASP", "left"),
+    ("mim_12", "DN", "VCASN", "left"),
+    ("mim_coupling", "GSP", "GP", "local"),
+    ("mim_coupling", "GSN", "GN", "local"),
+    ("mim_12", "SS", "VSS", "left"),
+    ("mim_12", "SR", "VSS", "left"),
+    ("mim_10", "VCAS", "VSS", "left"),
 ]
 RING_ROW = "sense"
 HANG = 11.0  # room under the array's right end for the hanging resistors
 RESISTOR_IMPLANTS = ((86, 20), PSDM, (95, 20))
+TAP_HEIGHT = {"pmos": 3.5, "sense": 2.5, "output": 4.6, "cascode": 3.6}
 TAP_STRIP_ROWS = ("pmos", "cascode", "output", "loop", "mirror", "switches")
 
 
@@ -509,21 +514,16 @@ def build(folder):
     layout_rows = rows()
     centre = 1.0 + 26 * CASCODE_PITCH
     dummies = []
-    for row in layout_rows:
-        heights = {"pmos": 3.5, "sense": 2.5, "output": 4.6, "cascode": 3.6}
-        height = heights.get(row.name, 1.6)
+    # The output array first: the other rows end level with its right edge
+    for row in sorted(layout_rows, key=lambda r: r.kind == "islands"):
+        height = TAP_HEIGHT.get(row.name, 1.6)
         devices["ptap"] = tap_cell(f"pa_core_ptap_{row.name}", height, False)
         devices["ntap"] = tap_cell(f"pa_core_ntap_{row.name}", height, True)
         if row.kind != "islands":
             place_array(row, devices, centre, dummies)
-    right = max(row.right for row in layout_rows if row.kind != "islands")
-    for row in layout_rows:
-        heights = {"pmos": 3.5, "sense": 2.5}
-        height = heights.get(row.name, 1.6)
-        devices["ptap"] = tap_cell(f"pa_core_ptap_{row.name}", height, False)
-        devices["ntap"] = tap_cell(f"pa_core_ntap_{row.name}", height, True)
-        if row.kind == "islands":
-            place_islands(row, devices, right)
+            continue
+        right = max(r.right for r in layout_rows if r.kind != "islands")
+        place_islands(row, devices, right)
         if row.hanging:
             hang_resistors(row, devices)
 

@@ -23,10 +23,10 @@ LAYERS = [
 
 # MATCHED GROUPS: device cells and their names on the plot
 GROUPS = [
-    (("pa_core_out",), "output pair, replica in the centre"),
-    (("pa_core_cas",), "cascodes"),
-    (("pa_core_sense", "pa_core_sbias"), "sense and reference pairs"),
-    (("pa_core_gm",), "transconductor"),
+    (("pa_core_output_unit",), "output pair, replica in the centre"),
+    (("pa_core_cascode_unit",), "cascodes"),
+    (("pa_core_sense", "pa_core_sense_bias"), "sense and reference pairs"),
+    (("pa_core_transconductor",), "transconductor"),
 ]
 
 
@@ -66,7 +66,7 @@ def main():
         axes.annotate(text, (x0, y1 + 0.8), fontsize=7, weight="bold")
 
     # The replica is the output unit nearest the array's centre line
-    units = references(top, ("pa_core_out",))
+    units = references(top, ("pa_core_output_unit",))
     middle = (min(b[0] for b in units) + max(b[2] for b in units)) / 2
     replica = min(units, key=lambda b: abs((b[0] + b[2]) / 2 - middle))
     axes.add_patch(Rectangle((replica[0], replica[1]), replica[2] - replica[0],
