@@ -38,6 +38,8 @@ DEVICES = {
     "mim_coupling": ("cap_mim_m3_1", dict(w=4.5, l=4.5)),  # sense coupling
 }
 
+OUTPUT_UNITS = 25  # two-finger units a side; one more is the 1:25 replica
+
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
 LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
@@ -453,7 +455,7 @@ def rows():
     gate_resistors = [res("poly_25", "GSP", "RSP"), res("poly_25", "ISENSE", "RSP"),
                       res("poly_25", "ISENSE", "RSN"), res("poly_25", "GSN", "RSN")]
 
-    cascode = output_sequence(25)
+    cascode = output_sequence(OUTPUT_UNITS)
     return [
         Row("pmos", "islands", pmos, implants=(PSDM, NWELL)),
         Row("cascode", "cascode", cascode),
@@ -512,7 +514,7 @@ def build(folder):
     used = set()
 
     layout_rows = rows()
-    centre = 1.0 + 26 * CASCODE_PITCH
+    centre = 1.0 + (OUTPUT_UNITS + 1) * CASCODE_PITCH
     dummies = []
     # The output array first: the other rows end level with its right edge
     for row in sorted(layout_rows, key=lambda r: r.kind == "islands"):
@@ -871,7 +873,7 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
     left_edge = min(row.left for row in layout_rows)
     for net, (y0, y1) in plates.items():
         s0, s1 = straps[net]
-        drawing.rect(M4, centre - 26 * CASCODE_PITCH - 0.5, y0, s1, y1, net)
+        drawing.rect(M4, output.left, y0, s1, y1, net)
         via_array(drawing, 3, s0, s1, y0, y1, net)
         extent[net] += [y0 + 0.4, y1 - 0.4]
 

@@ -38,8 +38,11 @@ xmks SS VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.
 xmkr SR VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  ; 20 uA reference sink
 
 * SENSE PAIR
-xccp GSP GP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; 20 fF, top plate on the sense gate so the bottom plate loads GP
-xccn GSN GN sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; 20 fF, top plate on the sense gate so the bottom plate loads GN
+* The coupling capacitors are sized against the sense gate as drawn, about 15 fF of gate and
+* wiring, so that three quarters of the output gate's swing reaches it. Their top plates face the
+* sense gates, which leaves the bottom plates' own capacitance on GP and GN.
+xccp GSP GP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; 44 fF
+xccn GSN GN sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; 44 fF
 xrsp ISENSE GSP VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
 xrsn ISENSE GSN VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
 xmsp VDD GSP SS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA, moderate inversion
