@@ -54,8 +54,8 @@ CASCODE_PITCH = 1.6
 TRACK = 0.4
 TRACK_SPACE = 0.4
 WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6}
-# Extra space below a track keeps the two sides' RF and sense-gate tracks apart
-WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2, "ISENSE": 1.2}
+# Space either side of a track that keeps the two sides' RF and sense-gate tracks apart
+WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2}
 STRAP = 0.6
 WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.0, "GN": 1.0, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
 PORTS = ["VDD", "VSS", "GP", "GN", "VFB", "DP", "DN", "IQ", "ISENSE", "IGAIN", "LOOP_EN", "PD"]
@@ -498,12 +498,13 @@ def channel_tracks(upper, lower):
     shared = [net for net in above if net in below]
     order = [n for n in above if n not in shared] + shared + [n for n in below if n not in shared]
     tracks, y = {}, 0.0
-    for net in order:
+    for previous, net in zip([None] + order, order):
+        if previous:
+            y -= max(WIDE_SPACE.get(previous, TRACK_SPACE), WIDE_SPACE.get(net, TRACK_SPACE))
         width = WIDE_TRACK.get(net, TRACK)
-        y -= width / 2
-        tracks[net] = (y, width)
-        y -= width / 2 + WIDE_SPACE.get(net, TRACK_SPACE)
-    return tracks, -y - WIDE_SPACE.get(order[-1], TRACK_SPACE) if order else 0.0
+        tracks[net] = (y - width / 2, width)
+        y -= width
+    return tracks, -y
 
 
 def build(folder):
