@@ -26,9 +26,10 @@ DEVICES = {
     "clamp_wide": ("nfet_01v8", dict(w=2, l=0.15, nf=1, botc=0)),  # IQ clamp
     "clamp": ("nfet_01v8", dict(w=1, l=0.15, nf=1, botc=0)),  # bias clamps
     "pfet_mirror": ("pfet_01v8", dict(w=4, l=0.5, nf=1, botc=0)),  # pfet mirror finger
-    "poly_25": ("res_high_po_0p35", dict(w=0.5, l=25)),  # half of a 33 kohm divider or gate resistor
-    "poly_15": ("res_high_po_0p35", dict(w=1, l=15)),  # replica cascode gate resistor
-    "poly_20": ("res_high_po_0p35", dict(w=1, l=20)),  # third of the PD filter resistor
+    "poly_25": ("res_high_po_0p35", dict(w=0.5, l=25)),  # half of a sense gate resistor
+    "poly_12": ("res_high_po_0p35", dict(w=0.5, l=12.5)),  # quarter of a cascode divider resistor
+    "poly_wide_12": ("res_high_po_0p35", dict(w=1, l=12)),  # fifth of the PD filter resistor
+    "poly_wide_7": ("res_high_po_0p35", dict(w=1, l=7.5)),  # half of the replica cascode resistor
     "poly_06": ("res_high_po_0p35", dict(w=2, l=0.6)),  # VFB series resistor
     "mim_30": ("cap_mim_m3_1", dict(w=30, l=30)),  # cascode gate lower arm
     "mim_35": ("cap_mim_m3_1", dict(w=35, l=35)),  # VFB ripple filter
@@ -302,17 +303,24 @@ def place_islands(row, devices, right):
     row.placed = [(d, ox + offset, oy, nets) for d, ox, oy, nets in row.placed]
     row.height = max(d.bbox[3] - d.bbox[1] for d, *_ in row.placed)
     row.left, row.right = offset, offset + x
+    links = defaultdict(list)
     for device, ox, oy, nets in row.placed:
         if device.kind.startswith("res"):
             top, bottom = device.top, device.bottom
             middle = (top[0] + top[2]) / 2 + ox
-            row.terminals.append((middle - 0.15, middle + 0.15, top[3] + oy, "up", nets["top"]))
-            row.terminals.append((middle - 0.15, middle + 0.15, bottom[1] + oy, "down", nets["bottom"]))
+            for pad, direction, net in ((top, "up", nets["top"]), (bottom, "down", nets["bottom"])):
+                if net.startswith("_"):
+                    links[net].append(shift(pad, (ox, oy)))
+                else:
+                    y = pad[3] if direction == "up" else pad[1]
+                    row.terminals.append((middle - 0.15, middle + 0.15, y + oy, direction, net))
             continue
         for strip, net in zip(device.strips, nets["strips"]):
             row.terminals.append((strip[0] + ox, strip[2] + ox, strip[1] + oy, "down", net))
         for pad in device.pads_top:
             row.terminals.append((pad[0] + ox, pad[2] + ox, pad[3] + oy, "up", nets["gate"]))
+    for net, (first, second) in links.items():
+        row.jumpers.append(((first[0], first[1], second[2], first[3]), net))
 
 
 def hang_resistors(row, devices):
@@ -444,11 +452,17 @@ def rows():
                 clamp("clamp_wide", "IQ"), clamp("clamp", "IGAIN"), clamp("clamp", "ISENSE"),
                 clamp("clamp", "VSN"), clamp("clamp", "VB"), ptap]
 
-    resistors = [res("poly_25", "VDD", "RCP"), res("poly_25", "VCASP", "RCP"),
-                 res("poly_25", "VCASN", "RCN"), res("poly_25", "VDD", "RCN"),
-                 res("poly_15", "VDD", "VCAS"), res("poly_06", "IQ", "VFB"),
-                 res("poly_20", "PD", "RPD1"), res("poly_20", "RPD2", "RPD1"),
-                 res("poly_20", "RPD2", "PD_FILTERED")]
+    # Long resistors are chains of bars; nets named with a leading underscore are joined by
+    # metal1 between neighbouring bars
+    resistors = [res("poly_12", "VDD", "_P1"), res("poly_12", "_P2", "_P1"),
+                 res("poly_12", "_P2", "_P3"), res("poly_12", "VCASP", "_P3"),
+                 res("poly_12", "VCASN", "_N3"), res("poly_12", "_N2", "_N3"),
+                 res("poly_12", "_N2", "_N1"), res("poly_12", "VDD", "_N1"),
+                 res("poly_wide_7", "VDD", "_C1"), res("poly_wide_7", "VCAS", "_C1"),
+                 res("poly_06", "IQ", "VFB"),
+                 res("poly_wide_12", "PD", "_D1"), res("poly_wide_12", "_D2", "_D1"),
+                 res("poly_wide_12", "_D2", "_D3"), res("poly_wide_12", "_D4", "_D3"),
+                 res("poly_wide_12", "_D4", "PD_FILTERED")]
 
     # Sense gate resistors hang from the sense row's channel, right of the row, so that GSP and
     # GSN stay a few microns long
@@ -470,11 +484,12 @@ def rows():
 
 # CAPACITORS: (device, top plate net, bottom plate net, column)
 CAPACITORS = [
-    ("mim_5", "VB", "VSS", "left"),
-    ("mim_10", "PD_FILTERED", "VSS", "left"),
+
     ("mim_35", "VFB", "VSS", "far"),
     ("mim_30", "VCASP", "VSS", "far"),
     ("mim_30", "VCASN", "VSS", "far"),
+    ("mim_10", "PD_FILTERED", "VSS", "far"),
+    ("mim_5", "VB", "VSS", "far"),
     ("mim_12", "DP", "VCASP", "left"),
     ("mim_12", "DN", "VCASN", "left"),
     ("mim_coupling", "GSP", "GP", "local"),
@@ -884,11 +899,14 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
     for cap in capacitors:
         columns[cap[4]].append(cap)
     y = 1.0
+    placed_left = []
+    bus_left = straps[order[0]][0]
     for cap in columns["left"]:
         device, (bbox, plate, strip), top_net, bottom_net, _ = cap
         ox = straps[order[0]][0] - 1.5 - bbox[2]
         oy = y - bbox[1]
         y += bbox[3] - bbox[1] + 1.2
+        placed_left.append(shift(bbox, (ox, oy)))
         place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, "left",
                         forbidden)
     y = 1.0
@@ -900,33 +918,68 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, "right",
                         forbidden)
 
-    # Large capacitors in the free corner under the array, wired over everything in metal5
-    y = 1.0
-    for cap in columns["far"]:
-        device, _, top_net, bottom_net, _ = cap
+    # Large capacitors in the free corner under the array, wired over everything in metal5:
+    # two side by side, the right one turned round so that their bottom plates face each other,
+    # and the third above the left one
+    left_column = min(cap_outline[0] for cap_outline in placed_left) if placed_left else bus_left
+    spots = []
+    size = [(c[0].bbox[2] - c[0].bbox[0], c[0].bbox[3] - c[0].bbox[1]) for c in columns["far"]]
+    for index, (width, height) in enumerate(size):
+        if index == 0:
+            spots.append((2.5, 1.0, False))
+        elif index == 1:
+            spots.append((2.5 + size[0][0] + 1.5, 1.0, True))
+        elif index == 2:
+            spots.append((2.5, 1.0 + size[0][1] + 1.5, False))
+        else:
+            below = spots[index - 1] if index > 3 else spots[1]
+            below_height = size[index - 1][1] if index > 3 else size[1][1]
+            spots.append((spots[1][0], below[1] + below_height + 1.5, True))
+        assert spots[-1][0] + width + 1.8 < left_column, "large capacitors meet the left column"
+        assert spots[-1][1] + height < output.bottom - 2.0, "large capacitors overrun the corner"
+    for (device, _, top_net, bottom_net, _), (x, y, turned) in zip(columns["far"], spots):
         bbox = device.bbox
-        ox, oy = 3.5 - bbox[0], y - bbox[1]
-        y += bbox[3] - bbox[1] + 1.5
-        assert y < output.bottom - 2.0, "large capacitors overrun the corner under the array"
-        top.add(gdstk.Reference(device.cell, (snap(ox), snap(oy))))
-        plate, strip, outline = (shift(r, (ox, oy)) for r in (device.top, device.bottom, bbox))
+        if turned:
+            ox, oy = x + bbox[2], y + bbox[3]
+            turn = turn_half
+        else:
+            ox, oy = x - bbox[0], y - bbox[1]
+            turn = lambda r: r
+        top.add(gdstk.Reference(device.cell, (snap(ox), snap(oy)), rotation=3.141592653589793 if turned else 0))
+        plate, strip, outline = (shift(turn(r), (ox, oy)) for r in (device.top, device.bottom, bbox))
         drawing.register(M4, plate, top_net)
         drawing.register(M4, strip, bottom_net)
         drawing.register(M3, outline, bottom_net)
         # Both metal5 landings sit off the capacitor's own via3 arrays, which Magic would
         # otherwise merge with them into undersized contacts
-        for net, start, low, high in ((top_net, 1.6, plate[1], plate[3]),
-                                      (bottom_net, strip[0] + 1.4, strip[1], strip[3])):
+        side = -1 if turned else 1
+        plate_landing = outline[2] + 0.9 if turned else outline[0] - 0.9
+        strip_edge = strip[2] if turned else strip[0]
+        landings = [(top_net, plate_landing, plate[1], plate[3])]
+        if (x, y) == spots[1][:2]:
+            # The turned ones' bottom plates join the first one's across metal4 bridges
+            drawing.rect(M4, first_strip[0], max(first_strip[1], strip[1]), strip[2],
+                         min(first_strip[3], strip[3]), bottom_net)
+        elif turned:
+            drawing.rect(M4, strip[0], previous_strip[1], strip[2], strip[3], bottom_net)
+        else:
+            landings.append((bottom_net, strip_edge + side * 1.4, strip[1], strip[3]))
+        if (x, y) == spots[0][:2]:
+            first_strip = strip
+        if turned:
+            previous_strip = strip
+        for net, start, low, high in landings:
             s0, s1 = straps[net]
             level = metal5_level(drawing, net, low + 1.0, high - 1.0, start, (s0 + s1) / 2)
             if net == bottom_net:
-                drawing.rect(M4, strip[0], level - 0.6, strip[0] + 2.0, level + 0.6, net)
+                drawing.rect(M4, strip_edge, level - 0.6, strip_edge + side * 2.0, level + 0.6, net)
             else:
-                drawing.rect(M4, 1.0, level - 0.6, plate[0] + 0.5, level + 0.6, net)
+                inner = plate[2] - 0.5 if turned else plate[0] + 0.5
+                drawing.rect(M4, inner, level - 0.6, start - side * 0.6, level + 0.6, net)
             drawing.via4(start, level, net)
             drawing.via4((s0 + s1) / 2, level, net)
             via_array(drawing, 3, s0, s1, level - 0.45, level + 0.45, net)
-            drawing.rect(M5, start - 0.8, level - 0.8, (s0 + s1) / 2 + 0.8, level + 0.8, net)
+            drawing.rect(M5, min(start, s0) - 0.8, level - 0.8, (s0 + s1) / 2 + 0.8, level + 0.8, net)
             extent[net].append(level)
 
     # Straps and port labels
@@ -954,6 +1007,10 @@ def metal5_level(drawing, net, low, high, x0, x1):
                 clear(M4, (x1 - 0.6, y - 0.6, x1 + 0.6, y + 0.6), 0.3):
             return y
     raise SystemExit(f"no metal5 level for {net} between {low} and {high}")
+
+
+def turn_half(r):
+    return (snap(-r[2]), snap(-r[3]), snap(-r[0]), snap(-r[1]))
 
 
 def rotate(r):
