@@ -53,7 +53,7 @@ SPACING = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, M5: 1.6}
 GAP = 0.45  # between device islands
 CASCODE_PITCH = 1.6
 TRACK = 0.4
-TRACK_SPACE = 0.4
+TRACK_SPACE = 0.3
 WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6}
 # Space either side of a track that keeps the two sides' RF and sense-gate tracks apart
 WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2}
