@@ -14,7 +14,7 @@ MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 # units for the matched pairs), which LVS merges back in parallel; long resistors are drawn as
 # series segments.
 DEVICES = {
-    "output_unit": ("nfet_01v8", dict(w=5, l=0.15, nf=2, viasrc=0, viadrn=0)),  # output, replica
+    "output_unit": ("nfet_01v8", dict(w=5, l=0.15, nf=2, viasrc=0)),  # output, replica
     "cascode_unit": ("nfet_01v8", dict(w=4, l=0.15, nf=2, viasrc=0, viadrn=0)),  # their cascodes
     "sense": ("nfet_01v8_lvt", dict(w=2, l=0.15, nf=1, botc=0)),  # half a sense or reference device
     "sense_bias": ("nfet_01v8_lvt", dict(w=4, l=0.15, nf=1, botc=0)),  # sense bias finger
@@ -131,13 +131,16 @@ class Device:
             self.diff = diff
             self.strips = sorted((r for r in shapes[M1] if r[1] < diff[3] and r[3] > diff[1]),
                                  key=lambda r: r[0])
-            # Source and drain left in local interconnect, contacted only where a level is taken
-            self.local = not self.strips
+            local = sorted((r for r in shapes[LI] if r[1] < diff[3] and r[3] > diff[1]),
+                           key=lambda r: r[0])
+            # Output array strips without metal1 stay in local interconnect, contacted only
+            # where their level is taken, which keeps drain and source metal apart
+            self.local = len(self.strips) < len(local)
             if self.local:
-                centres = sorted((r[0] + r[2]) / 2 for r in shapes[LI]
-                                 if r[1] < diff[3] and r[3] > diff[1])
-                strips = [r for r in shapes[LI] if r[1] < diff[3] and r[3] > diff[1]]
-                self.strips = [(snap(x - 0.115), strips[0][1], snap(x + 0.115), strips[0][3])
+                metal = [(r[0] + r[2]) / 2 for r in self.strips]
+                centres = [(r[0] + r[2]) / 2 for r in local]
+                self.metal = [any(abs(x - m) < 0.05 for m in metal) for x in centres]
+                self.strips = [(snap(x - 0.115), local[0][1], snap(x + 0.115), local[0][3])
                                for x in centres]
                 self.li_pads = [r for r in shapes[LI] if r[1] >= diff[3] or r[3] <= diff[1]]
             self.pads_top = sorted((r for r in shapes[M1] if r[1] >= diff[3]), key=lambda r: r[0])
@@ -382,12 +385,13 @@ def place_array(row, devices, centre, drawing_jobs):
             # Outer strips are free on one side each: left upwards, right downwards
             row.terminals.append((left[0] + ox, left[2] + ox, left[3] + oy, "up", "IQ"))
             row.terminals.append((right[0] + ox, right[2] + ox, right[1] + oy, "down", "IQ"))
-            row.contacts += [((left[0] + left[2]) / 2 + ox, left[3] + oy - 0.2, "IQ"),
-                             ((right[0] + right[2]) / 2 + ox, right[1] + oy + 0.2, "IQ")]
-            row.inner.append((ox, "CR", "DP", True))
+            if not device.metal[0]:
+                row.contacts += [((left[0] + left[2]) / 2 + ox, left[3] + oy - 0.2, "IQ"),
+                                 ((right[0] + right[2]) / 2 + ox, right[1] + oy + 0.2, "IQ")]
+            row.inner.append((ox, "CR", "DP", not device.metal[1]))
             continue
-        for strip, net in zip(device.strips, nets["strips"]):
-            row.inner.append(((strip[0] + strip[2]) / 2 + ox, net, net, True))
+        for strip, net, metal in zip(device.strips, nets["strips"], device.metal):
+            row.inner.append(((strip[0] + strip[2]) / 2 + ox, net, net, not metal))
     row.left = centre - middle * pitch + device.bbox[0]
     row.right = centre + middle * pitch + device.bbox[2]
 
@@ -593,8 +597,9 @@ def build(folder):
                 drawing.register(M1, shift(device.top, origin), nets["top"])
                 drawing.register(M1, shift(device.bottom, origin), nets["bottom"])
                 continue
-            for strip, net in zip(device.strips, nets["strips"]):
-                drawing.register(LI if device.local else M1, shift(strip, origin), net)
+            for k, (strip, net) in enumerate(zip(device.strips, nets["strips"])):
+                metal = not device.local or device.metal[k]
+                drawing.register(M1 if metal else LI, shift(strip, origin), net)
             for pad in device.pads_top + device.pads_bottom:
                 drawing.register(M1, shift(pad, origin), nets["gate"])
         # Merged implants and wells over the row's devices
@@ -720,6 +725,7 @@ CN_STRAPS = (6.5, 14.5, 22.5)
 
 def wire(library, top, drawing, layout_rows, channels, total_height, centre, devices):
     places = defaultdict(int)
+    drain_ends = {}
     extra = defaultdict(list)  # (channel, net): points that a track must reach besides its stubs
     segments = defaultdict(list)  # net: [(x0, x1, y, width)] metal2 tracks that may reach a strap
 
@@ -802,7 +808,8 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
             level_y[(kind, net)] = y
             if net == "CR":
                 continue
-            if kind == "cascode" and level == "DP":
+            drains = kind == "cascode" and level in ("DP", "DN")
+            if drains:
                 parts = [[x for x in xs if x < centre], [x for x in xs if x > centre]]
             else:
                 parts = [xs]
@@ -810,28 +817,31 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
             for part in parts:
                 low = min(part + [centre - s for s in straps]) - 0.3
                 high = max(part + [centre + s for s in straps]) + 0.3
-                if net in ("DP", "DN") and part[-1] == xs[-1]:
-                    segments[net].append([low, high, y, width])
-                    places[net] += 1
-                else:
-                    drawing.rect(M2, low, y - width / 2, high, y + width / 2, net)
+                drawing.rect(M2, low, y - width / 2, high, y + width / 2, net)
+                if drains:
+                    # Metal3 over each drain track carries the stage's current
+                    drawing.rect(M3, low, y - 0.3, high, y + 0.3, net)
+                    for x in part:
+                        drawing.via2(x, y, net)
+            if drains:
+                drain_ends[net] = (max(parts[1]), y)
             if len(parts) == 2:
                 # Metal4 bridge over the replica joins the two halves
-                ends = (max(parts[0]) + 0.1, min(parts[1]) - 0.1)
+                ends = (max(parts[0]), min(parts[1]))
                 for x in ends:
-                    drawing.via2(x, y, net)
                     drawing.via3(x, y, net)
                 drawing.rect(M4, ends[0] - 0.25, y - 0.25, ends[1] + 0.25, y + 0.25, net)
 
-    # Cascode sources down to the output drains
+    # Cascode sources down to the output drains, two vias at each end of each strap
     for net, offsets in (("CP", CP_STRAPS), ("CN", CN_STRAPS)):
         upper, lower = level_y[("cascode", net)], level_y[("output", net)]
         for sign in (-1, 1):
             for offset in offsets:
                 x = centre + sign * offset
-                drawing.via2(x, upper, net)
-                drawing.via2(x, lower, net)
-                drawing.rect(M3, x - 0.25, lower, x + 0.25, upper, net)
+                for dx in (-0.2, 0.2):
+                    drawing.via2(x + dx, upper, net)
+                    drawing.via2(x + dx, lower, net)
+                drawing.rect(M3, x - 0.45, lower, x + 0.45, upper, net)
 
     # Replica drain up to the replica cascode source
     upper, lower = level_y[("cascode", "CR")], level_y[("output", "CR")]
@@ -892,6 +902,16 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         drawing.rect(M4, output.left, y0, s1, y1, net)
         via_array(drawing, 3, s0, s1, y0, y1, net)
         extent[net] += [y0 + 0.4, y1 - 0.4]
+
+    # Drains out to their straps in metal4, with landings sized for the stage's current
+    for net, (x_end, y) in drain_ends.items():
+        s0, s1 = straps[net]
+        drawing.rect(M4, x_end - 3.6, y - 0.35, s1, y + 0.35, net)
+        via_array(drawing, 3, x_end - 3.6, x_end + 0.3, y - 0.3, y + 0.3, net)
+        pad = (y - 0.35, y + 2.65) if net == "DP" else (y - 2.65, y + 0.35)
+        drawing.rect(M4, s0, pad[0], s1, pad[1], net)
+        via_array(drawing, 3, s0, s1, pad[0], pad[1], net)
+        extent[net] += [pad[0] + 0.4, pad[1] - 0.4]
 
     # Capacitor columns: left of the bus below the array, right of the bus
     forbidden = (plates["VSS"][0] - 1.0, plates["VSS"][1] + 1.0)
