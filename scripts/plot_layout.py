@@ -81,7 +81,7 @@ def main():
     axes.set_xlabel("um")
     axes.set_ylabel("um")
     axes.set_title(f"pa_core, {bx1 - bx0:.0f} x {by1 - by0:.0f} um", fontsize=9)
-    axes.legend(loc="lower left", fontsize=6, ncol=4, framealpha=0.9)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.08), fontsize=6, ncol=8, frameon=False)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 
