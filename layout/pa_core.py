@@ -222,7 +222,6 @@ class Drawing:
 def tap_cell(name, height, well):
     """A vertical substrate or well tap with one metal1 strip, drawn like a device finger."""
     cell = gdstk.Cell(name)
-    layers = []
 
     def add(layer, x0, y0, x1, y1):
         cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
@@ -287,7 +286,7 @@ class Row:
         self.x_start, self.implants = x_start, implants
         self.placed = []  # (device, x, y relative to the row bottom, nets)
         self.terminals = []  # (x0, x1, y, direction, net)
-        self.inner = []  # (x, level net) via1 on an inner level
+        self.inner = []  # (x, net, level, contact) via1 down to a strip on an inner level
         self.bottom = 0.0
 
 
@@ -354,7 +353,7 @@ LEVELS = {
 }
 
 
-def place_array(row, devices, centre, drawing_jobs):
+def place_array(row, devices, centre, dummies):
     """Output or cascode row: the matched sequence with the replica in the centre."""
     device = devices["output_unit" if row.kind == "output" else "cascode_unit"]
     pitch = 0.96 if row.kind == "output" else CASCODE_PITCH
@@ -375,7 +374,7 @@ def place_array(row, devices, centre, drawing_jobs):
         row.units.append((unit, ox))
         left, middle_strip, right = device.strips
         if unit == "D":
-            drawing_jobs.append((device, ox, oy))
+            dummies.append((device, ox, oy))
             continue
         for pad in device.pads_top:
             row.terminals.append((pad[0] + ox, pad[2] + ox, pad[3] + oy, "up", nets["gate"]))
