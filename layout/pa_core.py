@@ -282,6 +282,8 @@ class Row:
     def __init__(self, name, kind, items, x_start=0.0, implants=(), hanging=()):
         self.name, self.kind, self.items, self.hanging = name, kind, items, hanging
         self.jumpers = []
+        self.bridges = []  # poly joining a unit's two gate fingers
+        self.spare_pads = []  # (pad, outward direction, net) gate contacts left unwired
         self.contacts = []  # (x, y, net) local interconnect up to metal1 on a strip
         self.x_start, self.implants = x_start, implants
         self.placed = []  # (device, x, y relative to the row bottom, nets)
@@ -376,10 +378,22 @@ def place_array(row, devices, centre, dummies):
         if unit == "D":
             dummies.append((device, ox, oy))
             continue
-        for pad in device.pads_top:
-            row.terminals.append((pad[0] + ox, pad[2] + ox, pad[3] + oy, "up", nets["gate"]))
-        for pad in device.pads_bottom:
-            row.terminals.append((pad[0] + ox, pad[2] + ox, pad[1] + oy, "down", nets["gate"]))
+        # A unit's two gate fingers are joined in poly beyond the diffusion and contacted on
+        # one side only: the B side below the row and the A side and the replica above it. The
+        # gate tracks of the two sides then sit in different channels and never cross.
+        fingers = sorted((r for r in device.shapes[POLY] if r[1] < device.diff[1]
+                          and r[3] > device.diff[3]), key=lambda r: r[0])
+        above = unit != "B"
+        y = device.diff[3] + 0.08 if above else device.diff[1] - 0.26
+        row.bridges.append((fingers[0][0] + ox, y + oy, fingers[-1][2] + ox, y + 0.18 + oy))
+        used, spare = (device.pads_top, device.pads_bottom) if above else \
+            (device.pads_bottom, device.pads_top)
+        for pad in used:
+            end = pad[3] if above else pad[1]
+            row.terminals.append((pad[0] + ox, pad[2] + ox, end + oy, "up" if above else "down",
+                                  nets["gate"]))
+        for pad in spare:
+            row.spare_pads.append((shift(pad, (ox, oy)), -1 if above else 1, nets["gate"]))
         if unit == "R" and row.kind == "cascode":
             # Outer strips are free on one side each: left upwards, right downwards
             row.terminals.append((left[0] + ox, left[2] + ox, left[3] + oy, "up", "IQ"))
@@ -554,7 +568,11 @@ def build(folder):
         upper = [t for t in layout_rows[index - 1].terminals if t[3] == "down"] if index else []
         lower = [t for t in layout_rows[index].terminals if t[3] == "up"] \
             if index < len(layout_rows) else []
+        if index < len(layout_rows) and layout_rows[index].name == RING_ROW:
+            # The coupling capacitors land on gate tracks here, reached from the bus
+            upper = upper + [(0, 0, 0, "down", c[2]) for c in CAPACITORS if c[3] == "local"]
         tracks, height = channel_tracks(upper, lower)
+        upper = [t for t in upper if t[1] > 0]
         margin_top = margin_bottom = 0.7
         if index and layout_rows[index - 1].name == RING_ROW:
             margin_top += 1.6
@@ -618,6 +636,14 @@ def build(folder):
                           for s in d.shapes.get(layer, [])]
                 drawing.rect(layer, min(s[0] for s in shapes), min(s[1] for s in shapes),
                              max(s[2] for s in shapes), max(s[3] for s in shapes))
+
+    for row in layout_rows:
+        for x0, y0, x1, y1 in row.bridges:
+            drawing.rect(POLY, x0, y0 + row.bottom, x1, y1 + row.bottom)
+        # Unwired gate contacts are under the metal1 minimum area on their own
+        for pad, direction, net in row.spare_pads:
+            y = (pad[3] if direction > 0 else pad[1]) + row.bottom
+            drawing.rect(M1, pad[0], y - direction * 0.23, pad[2], y + direction * 0.12, net)
 
     # Hanging resistors: bottom jumpers and merged implants
     for row in layout_rows:
