@@ -256,16 +256,17 @@ def tap_cell(name, height, well):
 
 
 # MATCHED SEQUENCES
-def output_sequence(per_side):
-    """Units of the two sides around the replica, alternating, one swap to put both centroids on it."""
-    left = ["A" if i % 2 else "B" for i in range(1, per_side + 1)]
-    right = ["B" if i % 2 else "A" for i in range(1, per_side + 1)]
+def output_sequence(per_side, group=1):
+    """Units of the two sides around the replica in alternating groups, with one swap that puts
+    both centroids on the replica."""
+    left = ["AB"[(i // group) % 2] for i in range(per_side)]
+    right = ["BA"[(i // group) % 2] for i in range(per_side)]
     swap = None
     total = sum(-i for i, side in enumerate(left, 1) if side == "A") + \
         sum(i for i, side in enumerate(right, 1) if side == "A")
     if total:
         for i in range(per_side, 0, -1):
-            j = i + total if total < 0 else i - total
+            j = i + total
             if 0 < j <= per_side and left[i - 1] == "A" and left[j - 1] == "B":
                 swap = (i, j)
                 break
@@ -350,8 +351,8 @@ UNIT_NETS = {
 }
 # Inner metal2 levels over the diffusion, from the unit's centre line
 LEVELS = {
-    "output": {"VSS": (-1.8, 0.7), "CN": (-0.55, 0.5), "CP": (0.65, 0.5), "CR": (1.85, 0.4)},
-    "cascode": {"CN": (-1.5, 0.5), "CP": (-0.5, 0.5), "DN": (0.5, 0.5), "DP": (1.5, 0.5)},
+    "output": {"VSS": (-1.8, 0.7), "CN": (-0.6, 0.4), "CP": (0.9, 0.4), "CR": (1.95, 0.4)},
+    "cascode": {"CN": (-1.5, 0.4), "CP": (-0.5, 0.4), "DN": (0.5, 0.4), "DP": (1.5, 0.4)},
 }
 
 
@@ -486,11 +487,12 @@ def rows():
     gate_resistors = [res("poly_25", "GSP", "RSP"), res("poly_25", "ISENSE", "RSP"),
                       res("poly_25", "ISENSE", "RSN"), res("poly_25", "GSN", "RSN")]
 
-    cascode = output_sequence(OUTPUT_UNITS)
+    # Cascodes go in pairs, which halves the source strips that face the other side's
+    output, cascode = output_sequence(OUTPUT_UNITS), output_sequence(OUTPUT_UNITS, 2)
     return [
         Row("pmos", "islands", pmos, implants=(PSDM, NWELL)),
         Row("cascode", "cascode", cascode),
-        Row("output", "output", cascode),
+        Row("output", "output", output),
         Row("sense", "islands", sense, x_start=HANG, implants=(NSDM, LVTN), hanging=gate_resistors),
         Row("loop", "islands", loop, x_start=HANG, implants=(NSDM, LVTN)),
         Row("mirror", "islands", mirror, x_start=HANG, implants=(NSDM,)),
