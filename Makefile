@@ -2,7 +2,7 @@ BUILD ?= build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid test pytest function signoff clean
+.PHONY: all build gmid test pytest function crossings mismatch signoff clean
 
 all: build
 
@@ -23,6 +23,16 @@ pytest:
 # Whole IP on transistors at tt with loaded codes
 function: build
 	signoff sim signoff/pa.toml function --corner tt
+
+# Each block's shortest bench at the corner crossings, outside CI, as one table
+crossings: build
+	mkdir -p $(BUILD)
+	$(PYTHON) scripts/crossings.py | tee $(BUILD)/crossings.md
+
+# The mismatch rows alone at one corner, 30 samples
+CORNER ?= tt
+mismatch: build
+	signoff sim signoff/pa.toml trip quiescent base_step --corner $(CORNER) --samples 30
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
