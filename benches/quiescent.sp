@@ -32,7 +32,6 @@ let side_p = vector(2)
 let side_n = vector(2)
 let gain = vector(2)
 let nominal = vector(2)
-let drains = vector(2)
 let pass = 0
 while pass < 2
   if pass = 1
@@ -41,8 +40,6 @@ while pass < 2
   op
   let vfb[pass] = v(xdut.vfb)
   let nominal[pass] = v(iq_nominal)
-  let drains[0] = v(xdut.xcore.cr)
-  let drains[1] = v(xdut.xcore.cp)
   let side_p[pass] = (v(vddpa) - v(xdut.xout.p1r))/winding
   let side_n[pass] = (v(xdut.xout.p2r) - v(xdut.dn))/winding
   ac lin 1 2.44e9 2.44e9
@@ -70,8 +67,5 @@ echo "iq_imbalance_pct = $&iq_imbalance_pct"
 echo "iq_side_ma = $&iq_side_ma"
 echo "vfb_v = $&vfb_v"
 echo "gain_db = $&gain_db"
-let replica_vds = drains[0]
-let stage_vds = drains[1]
-echo "detail replica drain $&replica_vds output drain $&stage_vds"
 .endc
 .end
