@@ -24,9 +24,8 @@ rloadn rfout_n 0 50
 .control
 set num_threads=1
 
-* Each output side's current is read from the drop across its primary half's series resistance,
-* 6.2832 f0 L/Q = 4.3695 ohm for the output transformer as instanced in pa_top.
-let winding = 6.2832*2.44e9*2.85e-9/10
+* The output stage's current is read at VDDPA and split between the sides by the drops across
+* the two primary halves, which carry equal series resistance.
 let vfb = vector(2)
 let side_p = vector(2)
 let side_n = vector(2)
@@ -40,8 +39,10 @@ while pass < 2
   op
   let vfb[pass] = v(xdut.vfb)
   let nominal[pass] = v(iq_nominal)
-  let side_p[pass] = (v(vddpa) - v(xdut.xout.p1r))/winding
-  let side_n[pass] = (v(xdut.xout.p2r) - v(xdut.dn))/winding
+  let drop_p = v(vddpa) - v(xdut.xout.p1r)
+  let drop_n = v(xdut.xout.p2r) - v(xdut.dn)
+  let side_p[pass] = i(vpa)*drop_p/(drop_p + drop_n)
+  let side_n[pass] = i(vpa)*drop_n/(drop_p + drop_n)
   ac lin 1 2.44e9 2.44e9
   let gain[pass] = db(v(rfout_p) - v(rfout_n))
   setplot const
