@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn. Each row below is a
 fault that a reviewer could show with a worked case, the fix that went into the plan, and the test
 or run that now covers it. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2
-come from a second reading of the plan and the specification. Where the covering part is not built
+come from a second reading of the plan and the specification. Rows T1 to T5 come from a review of the
+first landed circuit, whose cases were simulated on its netlists. Where the covering part is not built
 yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -112,9 +113,9 @@ yet, the row says so and the part stands in ``signoff/pending``.
      - The 0.2 dB limit between -12 and -20 dBm applies to driver and output stage together. The
        driver runs at gm/ID near 11 with a 325 ohm generic-poly load, and the base DAC's offset is 16
        units. The model must carry the driver's and the output stage's AM-AM at the found code.
-     - Block chain bench (``benches/blocks/path_chain.sp``) at the 12 dB code of each corner: driver
-       and output stage together change gain by 0.24 to 0.34 dB, mostly in the output stage, so the
-       case is still open and stands in ``signoff/pending``. The model's term comes with the model.
+     - ``gain`` bench at the 12 dB code of each corner, at -12 and -20 dBm: driver and output stage
+       together change gain by 0.10 to 0.33 dB, mostly in the output stage, so the case is still open
+       and stands in ``signoff/pending``. The model's term comes with the model.
    * - S2
      - PD falls and CAL_START follows a cycle later. The search strobes while the path is still
        waking, reads "not reached" and steps the base code about 2 dB high, then holds it.
@@ -124,3 +125,55 @@ yet, the row says so and the part stands in ``signoff/pending``.
        must wake within that time.
      - Directed controller bench (CAL_START one cycle after PD falls). The ``wake`` bench covers the
        output stage. The logic bench case comes with the logic bench (pending).
+   * - T1
+     - The lumped transformers coupled each half-winding only to the facing half of the other
+       winding. With the halves of a winding coupled at 0.9, the output pair's second harmonic
+       stays off the secondary and the drain peaks rise, so the cascode reached 2.005 V at +3 dBm in
+       at ff_cold, and P1dB and PAE had been pessimistic.
+     - hides stress
+     - Both transformers are four coupled half-windings (0.9 between halves, differential L,
+       k = 0.75 and Q = 10 kept), retuned. The output load went to about 90 ohm drain to drain, which
+       holds the drains to 1.29 V a side at 0 dBm in at ff_cold.
+     - Every row rerun at five corners. Project row ``stress_top`` (+3 dBm in, ff_cold): the output
+       cascode peaks at 1.893 V, while a rail device of the comparator misses by 0.2 mV (pending).
+   * - T2
+     - Slow transistors with low passives (ss, 1.62 V, -20 C) gave 10.54 dB at the full-scale code,
+       so the 12 dB point left the DAC's range. At the second calibration level the driver
+       compressed at the low base codes that ss_hot and ff_cold find.
+     - blocks gain and calibration
+     - Fifth locked corner ss_cold_lowrc. Driver load of 1.13 kohm poly in parallel with a triode
+       nfet gated from VDD, which narrows the spread over corners, and a base offset of 13 units.
+     - Locked ``gain`` row at five corners on the extracted core. Project rows on the
+       ``gain_codes`` bench (full-scale gain of 13 dB or more, 12 dB code inside the range, step of
+       0.3 dB or less, monotonic). Block bench ``driver_linearity`` at the 12 dB code of each
+       corner: the driver still compresses 0.31 to 0.52 dB at the second level (pending).
+   * - T3
+     - Compression at 6 dBm output was 1.03 dB at ff, 1.62 V, 85 C with low passives: heat raises the
+       PTAT bias and the cascode's drop, and the low supply leaves the stack too little headroom.
+     - misses compression at a crossing
+     - The 90 ohm output load needs 0.55 V a side for 6 dBm instead of 0.64 V, which leaves the
+       cascode 0.63 V.
+     - Project row ``compression_hot`` (ff_cold at 85 C and 1.62 V).
+   * - T4
+     - Stability was shown for the differential two-port to 10 GHz only. Once the transformer halves
+       were coupled, the input pins showed negative even-mode conductance from the driver's Cgd into
+       its inductive centre-tap load (even-mode mu of -2.8 at tt).
+     - unshown instability
+     - Differential sweep to 40 GHz. The input termination is two 50 ohm halves whose centre goes to
+       VSS through a 1 pF MIM, so the even mode sees about 25 ohm. The bias loop's own margin is the
+       overshoot of its carrier-averaged step. With no RF the loop broken at VFB (block bench
+       ``loop_break``, tt, voltage and current injection) peaks at -33 dB near 100 MHz, because the
+       dead zone cuts its forward path, so its margin is taken at full drive, where it acts.
+     - Locked ``stability`` row. Project rows ``stability_common`` (even-mode mu, 25 ohm ports,
+       0.1 to 40 GHz) and ``loop_overshoot`` (overshoot of the averaged VFB step, every corner).
+   * - T5
+     - At ff_cold the output stage ran 1.47 times its replica ratio.
+     - spreads quiescent current and gain
+     - Not fixed. The output devices' Vds follows VDD less the cascode's Vgs (0.68 to 1.10 V), while
+       the diode-connected replica's stays near VFB (0.65 to 0.74 V), and the 0.15 um devices follow
+       Vds through DIBL. Forcing the two equal in a scratch copy gave 3% at every corner. Lowering the
+       output cascode gates costs the stress margin, and raising the replica's drain runs out of the
+       IQ source's compliance at 1.62 V, so a level-shifted replica with its own loop is needed.
+       Gain, compression, stress and supply current hold at the higher current.
+     - Core row ``core_iq`` on the extracted core and mismatch row ``replica_ratio`` at every corner,
+       both pending.
