@@ -137,6 +137,14 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   of the coupling takes another path, and the filter added 5 ns to the detector and comparator
   settling at ss_cold. It was taken out again. The row stays open at 1.9801 V.
 
+- **Comparator offset of 11.2 mV at three sigma at ff_cold** (trip bench, 30 samples, sigma 3.67 mV)
+  against the 10 mV that the calibration budget allows.
+- **Detector slope of 37.3 mV/dB at ss_hot** (trip bench) against 40 mV/dB at the first trip, 30 to
+  31 mV/dB at 85 C and 1.62 V with low passives (crossings).
+- **Dead zone under three sigma at ff_cold** (quiescent bench, 30 samples). Turning the loop on with no
+  RF moved the gain by 0.085 dB, VFB by 1.02 mV and the stage current by 1.53% at three sigma. At -20 C
+  the dead zone of IGAIN/3 is about 9 uA against the transconductor's weak-inversion imbalance.
+
 ## Bias
 
 - **Bias outputs woke in 68 to 107 ns** (bias_wake). Charge from the cascode line dumped onto a small
@@ -157,6 +165,37 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
 - **Wake-up took 124 ns after a 49 us power-down at ff and 85 C** (scratch run of idac_codes). The
   reference's pfet switch leaked onto the held gate. That switch is now an nfet, which sits at about
   -0.5 V gate-source when off, and the other power-down switches use L = 1 um.
+
+## Output stage replica
+
+- **Output stage at 1.49 times its replica ratio at ff_cold** (quiescent bench, schematic; +10.3% at tt,
+  within 1% at the 1.62 V corners). The output devices' Vds follows VDD less the cascode's Vgs (0.68 to
+  1.10 V), while the diode-connected replica's cascode is pushed into triode and its Vds stays near VFB
+  (0.65 to 0.74 V). The 0.15 um devices follow Vds through DIBL. In a scratch copy of the core, sources
+  that forced the two Vds equal brought every corner within 3% of 1:25. Lowering the output cascode
+  gates would cost the cascode's stress margin, and raising the replica's drain runs out of the IQ
+  source's compliance at 1.62 V, so no sizing fixes it. A level-shifted replica with its own loop is
+  the fix, and it is not built. The figure is bounded by the rows that hold at that current (gain,
+  compression, stress, supply current at tt) and stays open.
+- **Replica ratio spread of 5.4 to 10.1% sigma** (quiescent bench, 30 samples, every corner). The
+  10 x 0.15 um replica in moderate to weak inversion dominates. Halving the spread needs about four
+  times the replica's area and about 420 uA more. Not done.
+
+## Drawn core
+
+- **Extracted gain of 11.6 dB against 13.25 dB on the schematic** (gain bench, tt, first layout). Every
+  net ran to a bus on the right and the drains were collected on metal4 plates, which left about 100 fF
+  on each of GP and GN (37 fF between them) and 160 fF on each of CP and CN. The rows now end at the
+  bus, the drain plates are gone, the output drains and cascode strips stay in local interconnect, each
+  unit is contacted on one side and the cascodes sit in pairs, which gave 12.83 dB.
+- **Compression of 1.31 dB at ff_cold with the extracted core** (compress bench). The sense gates
+  carried 35 fF of wiring against a 20 fF coupling capacitor. The gate resistors and coupling
+  capacitors now sit at the sense row with the top plate on the sense gate, and the capacitor is 44 fF,
+  which gave 0.86 dB.
+- **DRC failures on the way to a clean core** (pa_core configuration). Metal3 via pads were under the
+  minimum area. The latch-up rules failed until tap strips went under every row. Magic merged metal5
+  landings with the MIM's own via3 contacts, so the landings sit beside the capacitor. Unwired gate
+  contacts were under the metal1 minimum area and get a metal1 tab.
 
 ## Benches
 
