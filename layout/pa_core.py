@@ -22,6 +22,7 @@ DEVICES = {
     "rectifier": ("nfet_01v8_lvt", dict(w=1, l=0.5, nf=1, botc=0)),  # rectifier finger
     "sink": ("nfet_01v8", dict(w=1, l=0.5, nf=1, botc=0)),  # VSN mirror finger
     "gain_mirror": ("nfet_01v8", dict(w=2, l=0.5, nf=1, botc=0)),  # IGAIN mirror finger
+    "dead_zone": ("nfet_01v8", dict(w=3, l=0.5, nf=1, botc=0)),  # dead-zone sink, IGAIN/2
     "enable": ("nfet_01v8", dict(w=4, l=0.15, nf=1, botc=0)),  # loop enable switch
     "clamp_wide": ("nfet_01v8", dict(w=2, l=0.15, nf=1, botc=0)),  # IQ clamp
     "clamp": ("nfet_01v8", dict(w=1, l=0.15, nf=1, botc=0)),  # bias clamps
@@ -462,7 +463,8 @@ def rows():
     mirror = [ptap, kf, kf, kf, ks, kr, ks, kr, sink("VSN"), sink("NA"), sink("NY"), sink("PQ"),
               sink("NO"), sink("VSN"), kr, ks, kr, ks, kf, kf, kf, ptap]
 
-    g0, g1, g2 = (mos("gain_mirror", [net, "VSS"], "IGAIN") for net in ("IGAIN", "TE", "NY"))
+    g0, g1 = (mos("gain_mirror", [net, "VSS"], "IGAIN") for net in ("IGAIN", "TE"))
+    g2 = mos("dead_zone", ["NY", "VSS"], "IGAIN")
 
     def clamp(device, net):
         return mos(device, [net, "VSS"], "PD_FILTERED")

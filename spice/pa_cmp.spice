@@ -13,8 +13,8 @@ cw_strobe strobe VSS 5f  ; wire estimate
 
 * STRONGARM
 xtail tail strobe VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; strobe switch, minimum L for speed
-xinp node_a INP tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74  ; 6 um2, Pelgrom sigma 2 mV
-xinn node_b INN tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74  ; 6 um2, Pelgrom sigma 2 mV
+xinp node_a INP tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9  ; 12 um2, holds the latch's share of the offset under 3 mV sigma at ff_cold
+xinn node_b INN tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9  ; 12 um2, holds the latch's share of the offset under 3 mV sigma at ff_cold
 xlna out_a out_b node_a VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; latch pair, L of 0.3 for matching
 xlnb out_b out_a node_b VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlpa out_a out_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -14,10 +14,10 @@ xrmp REFP ref_mid VSS sky130_fd_pr__res_high_po w=0.35 l=215.1  ; 0.8 uA from th
 xrmn ref_mid REFN VSS sky130_fd_pr__res_high_po w=0.35 l=215.1
 
 * SQUARE-LAW QUAD
-xrfp drain_n gate_p source VSS sky130_fd_pr__nfet_01v8 w=15 l=3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16  ; 45 um2, K about 0.5 mA/V2, overdrive 0.2 to 0.3 V at 160 uA tail
-xrfn drain_n gate_n source VSS sky130_fd_pr__nfet_01v8 w=15 l=3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16  ; 45 um2, K about 0.5 mA/V2, overdrive 0.2 to 0.3 V at 160 uA tail
-xrefp drain_p REFP source VSS sky130_fd_pr__nfet_01v8 w=15 l=3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16  ; 45 um2, K about 0.5 mA/V2, overdrive 0.2 to 0.3 V at 160 uA tail
-xrefn drain_p REFN source VSS sky130_fd_pr__nfet_01v8 w=15 l=3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16  ; 45 um2, K about 0.5 mA/V2, overdrive 0.2 to 0.3 V at 160 uA tail
+xrfp drain_n gate_p source VSS sky130_fd_pr__nfet_01v8 w=18 l=3 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16  ; 54 um2, K about 0.6 mA/V2 for 40 mV/dB at ss_hot, overdrive 0.2 to 0.27 V
+xrfn drain_n gate_n source VSS sky130_fd_pr__nfet_01v8 w=18 l=3 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16  ; 54 um2, K about 0.6 mA/V2 for 40 mV/dB at ss_hot, overdrive 0.2 to 0.27 V
+xrefp drain_p REFP source VSS sky130_fd_pr__nfet_01v8 w=18 l=3 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16  ; 54 um2, K about 0.6 mA/V2 for 40 mV/dB at ss_hot, overdrive 0.2 to 0.27 V
+xrefn drain_p REFN source VSS sky130_fd_pr__nfet_01v8 w=18 l=3 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16  ; 54 um2, K about 0.6 mA/V2 for 40 mV/dB at ss_hot, overdrive 0.2 to 0.27 V
 cw_source source VSS 5f  ; wire estimate
 
 * LOADS AND FILTER
