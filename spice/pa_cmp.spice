@@ -21,8 +21,8 @@ xlpa out_a out_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 
 xlpb out_b out_a VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrpa out_a strobe VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrpb out_b strobe VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrna node_a strobe VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74  ; low idle resistance, input ripple through Cgd lifts node_a less
-xrnb node_b strobe VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xrna node_a strobe VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9  ; low idle resistance, input ripple through Cgd lifts node_a less
+xrnb node_b strobe VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * OUTPUT BUFFERS
 * Inverters isolate the StrongARM outputs from the latch, whose input load depends on its state
