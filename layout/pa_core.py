@@ -22,7 +22,7 @@ DEVICES = {
     "rectifier": ("nfet_01v8_lvt", dict(w=1, l=0.5, nf=1, botc=0)),  # rectifier finger
     "sink": ("nfet_01v8", dict(w=1, l=0.5, nf=1, botc=0)),  # VSN mirror finger
     "gain_mirror": ("nfet_01v8", dict(w=2, l=0.5, nf=1, botc=0)),  # IGAIN mirror finger
-    "dead_zone": ("nfet_01v8", dict(w=3, l=0.5, nf=1, botc=0)),  # dead-zone sink, IGAIN/2
+    "dead_zone": ("nfet_01v8", dict(w=2.5, l=0.5, nf=1, botc=0)),  # dead-zone sink, 0.42 IGAIN
     "enable": ("nfet_01v8", dict(w=4, l=0.15, nf=1, botc=0)),  # loop enable switch
     "clamp_wide": ("nfet_01v8", dict(w=2, l=0.15, nf=1, botc=0)),  # IQ clamp
     "clamp": ("nfet_01v8", dict(w=1, l=0.15, nf=1, botc=0)),  # bias clamps

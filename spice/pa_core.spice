@@ -67,7 +67,7 @@ xpa0 NA NA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.5
 xpa1 NY NA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; 1:1
 xmka NA VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 5 uA standing
 xmky NY VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 5 uA standing taken off
-xmg2 NY IGAIN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; dead zone, IGAIN/2, above three sigma of the transconductor's offset at -20 C
+xmg2 NY IGAIN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; dead zone, 0.42 IGAIN, above three sigma of the transconductor's offset at -20 C
 
 * CLASS-AB RECTIFIER
 * NY takes the sense side less the reference side and the dead zone. The diode takes the excess and
