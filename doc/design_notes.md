@@ -138,12 +138,20 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   settling at ss_cold. It was taken out again. The row stays open at 1.9801 V.
 
 - **Comparator offset of 11.2 mV at three sigma at ff_cold** (trip bench, 30 samples, sigma 3.67 mV)
-  against the 10 mV that the calibration budget allows.
-- **Detector slope of 37.3 mV/dB at ss_hot** (trip bench) against 40 mV/dB at the first trip, 30 to
-  31 mV/dB at 85 C and 1.62 V with low passives (crossings).
-- **Dead zone under three sigma at ff_cold** (quiescent bench, 30 samples). Turning the loop on with no
-  RF moved the gain by 0.085 dB, VFB by 1.02 mV and the stage current by 1.53% at three sigma. At -20 C
-  the dead zone of IGAIN/3 is about 9 uA against the transconductor's weak-inversion imbalance.
+  against the 10 mV that the calibration budget allows. The input pair of 6 um2 was too small. It is
+  now 24 um at L = 0.5 (12 um2), which gives 5.3 mV, and the precharge pfets doubled to 16 um so that
+  the larger Cgd does not lift the precharged nodes further.
+- **Detector slope of 37.3 mV/dB at ss_hot** (trip bench, 35.8 at three sigma) against 40 mV/dB at the
+  first trip. Low mobility at 85 C lowers K, and a larger load would leave too little headroom at
+  1.62 V (0.76 V output common mode). The quad went from 15 to 18 um at L = 3, which gives
+  44.2 mV/dB (42.4 at three sigma). The overdrive falls by about 10% and the trips move up about
+  0.1 dB with the larger gate load.
+- **Dead zone under three sigma at ff_cold** (quiescent bench, 30 samples, schematic core). Turning
+  the loop on with no RF moved the gain by 0.072 dB, VFB by 0.93 mV and the stage current by 1.33% at
+  three sigma. At -20 C the dead zone of IGAIN/3 (about 9 uA) sat under the transconductor's
+  weak-inversion offset. At 0.42 IGAIN the step is 0.039 dB on the schematic and 0.025 dB on the
+  extracted core. IGAIN/2 was tried and dropped for its cost in P1dB extension (1.12 dB extracted) and
+  hot compression (0.80 dB).
 
 ## Bias
 
