@@ -65,27 +65,24 @@ on the same netlists (2026-12-21, schematic).
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim and its Icarus shim
-(`ivlng.vpi`), Icarus Verilog, Yosys, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3 with
-NumPy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the open list in
-`signoff/pending`.
+(`ivlng.vpi`), Icarus Verilog, Yosys, Magic and Netgen with the SKY130 PDK (sky130A under
+`$PDK_ROOT`), KLayout, Python 3 with NumPy, pytest, gdstk and matplotlib, and `signoff`, the project's
+sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+means that every failure is on the open list in `signoff/pending`.
 
-Run the whole IP on transistors at tt with the controller holding loaded codes, which prints the
-function bench's figures:
+| Command | What it does |
+|---|---|
+| `make build` | gm/ID tables, the controller image for d_cosim and the drawn core (`build/layout/pa_core.gds`) |
+| `make test` | pytest tests of the measurement library and the controller's directed Icarus bench |
+| `make function` | the whole IP on transistors at tt with the controller holding loaded codes |
+| `signoff sim signoff/pa.toml gain --corner ss_cold` | any bench at any corner, on the extracted core |
+| `make mismatch CORNER=ff_cold` | the mismatch rows, 30 samples at one corner |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI (`build/crossings.md`) |
+| `make plot` | the layout plot `doc/pa_core_layout.png` from the built GDS |
+| `signoff run signoff/pa_core.toml` | the drawn core alone: DRC, LVS, extraction, its row and its layout fault |
 
-```
-make function
-```
-
-Run the tests (measurement library and the controller's directed bench):
-
-```
-make test
-```
-
-CI (`.ci/run`) installs the Python packages, builds everything from source (`make build`: gm/ID
-tables and the controller image for d_cosim), runs `make test`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`.
+CI (`.ci/run`) installs the Python packages, builds everything from source, runs `make test`, then
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Ports
 
@@ -114,7 +111,8 @@ and CMP_CLK as outputs.
 | rtl/ | the controller, its directed Icarus bench and the make fragment that builds both |
 | benches/ | plain ngspice decks, one a row, with shared stimulus in `benches/include/`; block design benches in `benches/blocks/` |
 | measure/ | the measurement library that the benches' post steps call (DFT gain, stepped P1dB, carrier-averaged settling, mu, device stress) |
-| scripts/ | gm/ID tables of the kit, a sizing look-up and the P1dB plot |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
+| layout/ | the gdstk script that draws pa_core from Magic's kit devices |
+| scripts/ | gm/ID tables of the kit, a sizing look-up, the corner crossings, and the plots and tables of the documents |
+| signoff/ | the sign-off configurations (`pa.toml` for the IP, `pa_core.toml` for the drawn core), the locked limits and the open list |
 | doc/ | design review, design notes and datasheet |
-| tests/ | pytest tests of the measurement library |
+| tests/ | pytest tests of the measurement library and the crossings script; planted faults in `tests/faults/` |
