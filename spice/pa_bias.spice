@@ -24,12 +24,12 @@ xpass cascode_bias pd_bar cascode_gate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf
 xpull cascode_gate pd_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT MIRRORS
-xpidacb idacb_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74  ; 5 units, 10 uA
-xcidacb IDACB cascode_gate idacb_mid VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xpidacb idacb_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  ; 4 units, 8 uA, 1.6 uA a base DAC unit
+xcidacb IDACB cascode_gate idacb_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xpidacg idacg_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74  ; 5 units, 10 uA
 xcidacg IDACG cascode_gate idacg_mid VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-* N_off is the finger count of xpioff (4 um a finger); its cascode is sized for 22.
-xpioff ioff_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06  ; 13 units, N_off x 2 uA
+* N_off is the finger count of xpioff (4 um a finger, 2 uA); its cascode is sized for 22.
+xpioff ioff_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  ; 12 units, 24 uA, 15 base DAC units
 xcioff IOFF cascode_gate ioff_mid VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=22 ad=6.96 as=6.96 pd=54.96 ps=54.96
 xpiq iq_mid mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=1 nf=70 ad=41.76 as=41.76 pd=308.9 ps=308.9  ; 70 units, 140 uA
 xciq IQ cascode_gate iq_mid VDD sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=70 ad=20.88 as=20.88 pd=164.9 ps=164.9

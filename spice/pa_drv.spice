@@ -19,10 +19,11 @@ xcb IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 200 fF, holds RF off the r
 * DRIVER PAIR
 xm1 OUTP GATEP VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 pd=50.22 ps=55.8  ; gm/ID 11 at 1 mA
 xm2 OUTN GATEN VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 pd=50.22 ps=55.8  ; gm/ID 11 at 1 mA
-xrl OUTP OUTN sky130_fd_pr__res_generic_po w=2 l=47  ; 1.13 kohm, sets the stage gain with the tank loss and xtl
+xrl OUTP OUTN sky130_fd_pr__res_generic_po w=2 l=141  ; 3.4 kohm, about a quarter of the load conductance at tt
 * A triode nfet across the primary, gated from VDD, conducts most with fast devices at high supply,
 * where the output stage has the most gain, so it narrows the path's gain spread over corners.
-xtl OUTP VDD OUTN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 1.8 kohm at tt, 1 kohm at ff_cold, 4.6 kohm at ss_cold_lowrc
+* It carries most of the load conductance, so the poly's resistance corner moves the gain little.
+xtl OUTP VDD OUTN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; about 1.1 kohm at tt, 0.6 kohm at ff_cold, 2.8 kohm at ss_cold_lowrc
 
 * VCT REGULATOR
 * The stack below the follower gate stays mostly gate-source drops, because the PTAT reference current

@@ -45,9 +45,9 @@ op
 echo "iref_node_v = $&v(iref)"
 let scale = 2e-6*v(ptat)
 let units = vector(7)
-let units[0] = 5
+let units[0] = 4
 let units[1] = 5
-let units[2] = 16
+let units[2] = 12
 let units[3] = 70
 let units[4] = 5
 let units[5] = 5

@@ -1,6 +1,6 @@
 path_chain: driver, interstage, output stage and output transformer at one input level
 
-.param code=31 gcode=16 nbase=13 loop=1 pin=-20
+.param code=31 gcode=16 ioff=24u iunit=1.6u loop=1 pin=-20
 .param f0=2.44g vemf={sqrt(2*1e-3*10**(pin/10)*100)}
 
 * TRANSFORMERS, AS INSTANCED IN PA_TOP
@@ -14,7 +14,7 @@ vlp loop_en 0 {loop*vdd}
 
 * BIAS CURRENTS
 * Ideal sources stand in for the bias block here, PTAT like the reference they mirror.
-bbase vdd ibase i={(nbase+code)*2u*(temper+273.15)/300.15}
+bbase vdd ibase i={(ioff+code*iunit)*(temper+273.15)/300.15}
 bgain vdd igain i={gcode*2u*(temper+273.15)/300.15}
 biq vdd iq i={140u*(temper+273.15)/300.15}
 bsen vdd isense i={10u*(temper+273.15)/300.15}
