@@ -17,6 +17,8 @@ cw_nb NB VSS 5f  ; wire estimate
 
 * BINARY CELLS
 * The unit finger is w=4 l=4 for 2 uA, about gm/ID 9 (1 uA/um in the L=2 row, with L and W doubled).
+* The currents here are the gain DAC's. The base DAC takes 8 uA at IIN, so there every current scales
+* by 0.8 and a unit is 1.6 uA.
 * L=4 gives the output resistance that the 0.4 to 1.0 V compliance needs, and the small W keeps the
 * gate line light, so PB recovers quickly from the charge that power-down moves.
 * Each cell steers its current to IOUT or into VSS, so its source device never drops into triode
