@@ -96,6 +96,14 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   ss_cold_lowrc by about 0.5 dB, which lost either the range or the full-scale margin. (2) Narrower
   fingers (30 and 22.5 um) gave 0.65 and 0.68 dB. (3) A poly load in place of the triode gave 0.36 dB,
   so the load is not the cause. This is still open.
+- **Full-scale gain of 12.80 dB at ss_cold_lowrc with the extracted core, and a base step of 0.43 dB
+  at three sigma at ff_cold** (gain_codes and base_step benches). The 1.13 kohm poly load followed its
+  resistance corner (1.1 dB between ss_cold and ss_cold_lowrc), and the 12 dB code fell at low codes,
+  where each step is coarsest. The load is now 3.4 kohm of poly beside a 5 um triode that carries most
+  of the conductance, and the base DAC spans 24 to 73.6 uA in 1.6 uA units. Code 31 gives 13.51 to
+  15.17 dB, the 12 dB code falls at 4 to 16, and the step at three sigma is 0.26 to 0.29 dB. Two other
+  loads were tried: poly alone spread the full-scale gain over 3.5 dB, and triode alone made the driver
+  expand 0.42 dB at the second level at ff_cold.
 - **Even-mode mu of -2.8 at tt** (stability_cm bench, new). The input pins showed negative even-mode
   conductance near 2.5 GHz and again from 16 to 40 GHz once the transformer halves were coupled. The
   driver's Cgd looks into an inductive even-mode load at the primary's centre tap, and nothing at the
