@@ -986,6 +986,8 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
             spots.append((spots[1][0], below[1] + below_height + 1.5, True))
         assert spots[-1][0] + width + 1.8 < left_column, "large capacitors meet the left column"
         assert spots[-1][1] + height < output.bottom - 2.0, "large capacitors overrun the corner"
+    # All plates are registered before any metal5 level is chosen
+    placed_far = []
     for (device, _, top_net, bottom_net, _), (x, y, turned) in zip(columns["far"], spots):
         bbox = device.bbox
         if turned:
@@ -999,6 +1001,8 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         drawing.register(M4, plate, top_net)
         drawing.register(M4, strip, bottom_net)
         drawing.register(M3, outline, bottom_net)
+        placed_far.append((top_net, bottom_net, x, y, turned, plate, strip, outline))
+    for top_net, bottom_net, x, y, turned, plate, strip, outline in placed_far:
         # Both metal5 landings sit off the capacitor's own via3 arrays, which Magic would
         # otherwise merge with them into undersized contacts
         side = -1 if turned else 1
@@ -1042,10 +1046,15 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
     return straps
 
 
+# Bias wires in metal5 keep off the plates that carry the carrier, one side's more than the other's
+RF_PLATES = {"DP", "DN", "VCASP", "VCASN"}
+
+
 def metal5_level(drawing, net, low, high, x0, x1):
     """A height for a metal5 wire from x0 to x1 whose metal4 landing at x1 meets nothing else."""
-    def clear(layer, box, space):
-        return all(shape[4] == net or shape[2] + space <= box[0] or box[2] + space <= shape[0] or
+    def clear(layer, box, space, nets=None):
+        return all(shape[4] == net or (nets is not None and shape[4] not in nets) or
+                   shape[2] + space <= box[0] or box[2] + space <= shape[0] or
                    shape[3] + space <= box[1] or box[3] + space <= shape[1]
                    for shape in drawing.netted[layer])
     middle = (low + high) / 2
@@ -1053,7 +1062,9 @@ def metal5_level(drawing, net, low, high, x0, x1):
     for k in sorted(range(steps + 1), key=lambda k: abs(low + k * 0.2 - middle)):
         y = snap(low + k * 0.2)
         if clear(M5, (x0 - 0.8, y - 0.8, x1 + 0.8, y + 0.8), 1.6) and \
-                clear(M4, (x1 - 0.6, y - 0.6, x1 + 0.6, y + 0.6), 0.3):
+                clear(M4, (x1 - 0.6, y - 0.6, x1 + 0.6, y + 0.6), 0.3) and \
+                (net in RF_PLATES | {"VSS"} or
+                 clear(M4, (x0 - 0.8, y - 0.8, x1 + 0.8, y + 0.8), 0.5, RF_PLATES)):
             return y
     raise SystemExit(f"no metal5 level for {net} between {low} and {high}")
 
