@@ -57,7 +57,7 @@ TRACK = 0.4
 TRACK_SPACE = 0.3
 WIDE_TRACK = {"GP": 0.4, "GN": 0.4, "VSS": 0.6, "VDD": 0.6}
 # Space either side of a track that keeps the two sides' RF and sense-gate tracks apart
-WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2}
+WIDE_SPACE = {"GP": 2.0, "GN": 2.0, "GSP": 1.2, "GSN": 1.2, "VCASP": 1.2, "VCASN": 1.2}
 STRAP = 0.6
 WIDE_STRAP = {"VSS": 3.0, "VDD": 2.0, "GP": 1.0, "GN": 1.0, "DP": 1.5, "DN": 1.5, "VFB": 1.0}
 PORTS = ["VDD", "VSS", "GP", "GN", "VFB", "DP", "DN", "IQ", "ISENSE", "IGAIN", "LOOP_EN", "PD"]
@@ -511,14 +511,15 @@ CAPACITORS = [
     ("mim_30", "VCASN", "VSS", "far"),
     ("mim_10", "PD_FILTERED", "VSS", "far"),
     ("mim_5", "VB", "VSS", "far"),
-    ("mim_12", "DP", "VCASP", "left"),
-    ("mim_12", "DN", "VCASN", "left"),
+    ("mim_12", "DP", "VCASP", "right"),
+    ("mim_12", "DN", "VCASN", "right"),
     ("mim_coupling", "GSP", "GP", "local"),
     ("mim_coupling", "GSN", "GN", "local"),
     ("mim_12", "SS", "VSS", "left"),
     ("mim_12", "SR", "VSS", "left"),
     ("mim_10", "VCAS", "VSS", "left"),
 ]
+LEFT_SPACE = 3.2  # between the left column's capacitors, room for a metal5 wire past their plates
 RING_ROW = "sense"
 HANG = 11.0  # room under the array's right end for the hanging resistors
 RESISTOR_IMPLANTS = ((86, 20), PSDM, (95, 20))
@@ -746,7 +747,8 @@ def via_array(drawing, kind, x0, x1, y0, y1, net):
                  net)
 
 
-STRAP_ORDER = ["DP", "DN", "GP", "GN", "VCASP", "VCASN", "VFB", "IQ", "ISENSE", "IGAIN", "LOOP_EN",
+# LOOP_EN, driven stiffly, keeps the VCASN strap off the VFB one
+STRAP_ORDER = ["DP", "DN", "GP", "GN", "VCASP", "VCASN", "LOOP_EN", "VFB", "IQ", "ISENSE", "IGAIN",
                "PD"]
 CP_STRAPS = (2.5, 10.5, 18.5)  # from the centre, each side
 CN_STRAPS = (6.5, 14.5, 22.5)
@@ -954,14 +956,27 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         device, (bbox, plate, strip), top_net, bottom_net, _ = cap
         ox = straps[order[0]][0] - 1.5 - bbox[2]
         oy = y - bbox[1]
-        y += bbox[3] - bbox[1] + 1.2
+        y += bbox[3] - bbox[1] + LEFT_SPACE
         placed_left.append(shift(bbox, (ox, oy)))
         place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, "left",
                         forbidden)
-    y = 1.0
+    # The drain capacitors stand right of the bus, where no channel track passes under them, and
+    # both sides' wires cross the same straps. The column starts where both bottom plate wires
+    # clear the metal4 already across the bus.
+    def strips_clear(start):
+        y = start
+        for device, (bbox, plate, strip), top_net, bottom_net, _ in columns["right"]:
+            oy = y - bbox[1]
+            if bottom_net != "VSS" and not metal4_clear(
+                    drawing, bottom_net, (straps[bottom_net][0], strip[1] + oy, bus_right + 1.5 + strip[2] - bbox[0],
+                                          strip[3] + oy), 0.3):
+                return False
+            y += bbox[3] - bbox[1] + 1.2
+        return True
+    y = next(snap(1.0 + 0.1 * k) for k in range(200) if strips_clear(snap(1.0 + 0.1 * k)))
     for cap in columns["right"]:
         device, (bbox, plate, strip), top_net, bottom_net, _ = cap
-        ox = bus_right + 0.6 - bbox[0]
+        ox = bus_right + (0.6 if bottom_net == "VSS" else 1.5) - bbox[0]
         oy = y - bbox[1]
         y += bbox[3] - bbox[1] + 1.2
         place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, bottom_net, "right",
@@ -1002,6 +1017,7 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         drawing.register(M4, strip, bottom_net)
         drawing.register(M3, outline, bottom_net)
         placed_far.append((top_net, bottom_net, x, y, turned, plate, strip, outline))
+    wires = []
     for top_net, bottom_net, x, y, turned, plate, strip, outline in placed_far:
         # Both metal5 landings sit off the capacitor's own via3 arrays, which Magic would
         # otherwise merge with them into undersized contacts
@@ -1021,19 +1037,24 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
             first_strip = strip
         if turned:
             previous_strip = strip
-        for net, start, low, high in landings:
-            s0, s1 = straps[net]
-            level = metal5_level(drawing, net, low + 1.0, high - 1.0, start, (s0 + s1) / 2)
-            if net == bottom_net:
-                drawing.rect(M4, strip_edge, level - 0.6, strip_edge + side * 2.0, level + 0.6, net)
-            else:
-                inner = plate[2] - 0.5 if turned else plate[0] + 0.5
-                drawing.rect(M4, inner, level - 0.6, start - side * 0.6, level + 0.6, net)
-            drawing.via4(start, level, net)
-            drawing.via4((s0 + s1) / 2, level, net)
-            via_array(drawing, 3, s0, s1, level - 0.45, level + 0.45, net)
-            drawing.rect(M5, min(start, s0) - 0.8, level - 0.8, (s0 + s1) / 2 + 0.8, level + 0.8, net)
-            extent[net].append(level)
+        wires += [(net, start, low, high, bottom_net, strip_edge, side, plate, turned)
+                  for net, start, low, high in landings]
+
+    # VSS last, in whatever room the signal wires leave
+    for net, start, low, high, bottom_net, strip_edge, side, plate, turned in sorted(
+            wires, key=lambda wire: wire[0] == "VSS"):
+        s0, s1 = straps[net]
+        level = metal5_level(drawing, net, low + 1.0, high - 1.0, start, (s0 + s1) / 2)
+        if net == bottom_net:
+            drawing.rect(M4, strip_edge, level - 0.6, strip_edge + side * 2.0, level + 0.6, net)
+        else:
+            inner = plate[2] - 0.5 if turned else plate[0] + 0.5
+            drawing.rect(M4, inner, level - 0.6, start - side * 0.6, level + 0.6, net)
+        drawing.via4(start, level, net)
+        drawing.via4((s0 + s1) / 2, level, net)
+        via_array(drawing, 3, s0, s1, level - 0.45, level + 0.45, net)
+        drawing.rect(M5, min(start, s0) - 0.8, level - 0.8, (s0 + s1) / 2 + 0.8, level + 0.8, net)
+        extent[net].append(level)
 
     # Straps and port labels
     for net in order:
@@ -1046,7 +1067,8 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
     return straps
 
 
-# Bias wires in metal5 keep off the plates that carry the carrier, one side's more than the other's
+# Bias wires in metal5 keep off the plates that carry the carrier, one side's more than the other's,
+# and the carrier's wires keep off the bias plates
 RF_PLATES = {"DP", "DN", "VCASP", "VCASN"}
 
 
@@ -1057,14 +1079,17 @@ def metal5_level(drawing, net, low, high, x0, x1):
                    shape[2] + space <= box[0] or box[2] + space <= shape[0] or
                    shape[3] + space <= box[1] or box[3] + space <= shape[1]
                    for shape in drawing.netted[layer])
+    if net in RF_PLATES:
+        others = {shape[4] for shape in drawing.netted[M4]} - RF_PLATES - {"VSS", "VDD"}
+    else:
+        others = RF_PLATES
     middle = (low + high) / 2
     steps = int((high - low) / 0.2)
     for k in sorted(range(steps + 1), key=lambda k: abs(low + k * 0.2 - middle)):
         y = snap(low + k * 0.2)
         if clear(M5, (x0 - 0.8, y - 0.8, x1 + 0.8, y + 0.8), 1.6) and \
                 clear(M4, (x1 - 0.6, y - 0.6, x1 + 0.6, y + 0.6), 0.3) and \
-                (net in RF_PLATES | {"VSS"} or
-                 clear(M4, (x0 - 0.8, y - 0.8, x1 + 0.8, y + 0.8), 0.5, RF_PLATES)):
+                (net == "VSS" or clear(M4, (x0 - 0.8, y - 0.8, x1 + 0.8, y + 0.8), 0.5, others)):
             return y
     raise SystemExit(f"no metal5 level for {net} between {low} and {high}")
 
@@ -1094,6 +1119,14 @@ def place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, botto
     if side == "left":
         drawing.rect(M4, plate[2] - 0.5, y - 0.5, s1, y + 0.5, top_net)
     else:
+        # Across the bus: the level nearest the plate's middle that meets no other metal4
+        levels = [snap(low + 0.1 * k) for k in range(int((high - low) / 0.1) + 1)]
+        levels.sort(key=lambda level: abs(level - y))
+        # A wide berth from the loop's own plate wires first, then the bare spacing
+        y = next((level for space in (1.5, 0.3) for level in levels if metal4_clear(
+            drawing, top_net, (s0, level - 0.5, plate[0] + 0.5, level + 0.5), space)), None)
+        if y is None:
+            raise SystemExit(f"no metal4 level across the bus for {top_net}")
         drawing.rect(M4, s0, y - 0.5, plate[0] + 0.5, y + 0.5, top_net)
     via_array(drawing, 3, s0, s1, y - 0.5, y + 0.5, top_net)
     extent[top_net].append(y)
@@ -1102,11 +1135,19 @@ def place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, botto
     if side == "left":
         drawing.rect(M4, strip[2] - 0.3, strip[1], s1, strip[3], bottom_net)
         via_array(drawing, 3, s0, s1, strip[1], strip[3], bottom_net)
-    else:
+    elif bottom_net == "VSS":
         # The bottom plate's metal3 meets the VSS strap directly
-        assert bottom_net == "VSS"
         drawing.rect(M3, s0, bbox[1], bbox[0] + 0.5, bbox[3], bottom_net)
+    else:
+        drawing.rect(M4, s0, strip[1], strip[2] - 0.3, strip[3], bottom_net)
+        via_array(drawing, 3, s0, s1, strip[1], strip[3], bottom_net)
     extent[bottom_net].append(y)
+
+
+def metal4_clear(drawing, net, box, space):
+    return all(shape[4] == net or shape[2] + space <= box[0] or box[2] + space <= shape[0] or
+               shape[3] + space <= box[1] or box[3] + space <= shape[1]
+               for shape in drawing.netted[M4])
 
 
 def main():
