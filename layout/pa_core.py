@@ -473,16 +473,17 @@ def rows():
                 clamp("clamp", "VSN"), clamp("clamp", "VB"), ptap]
 
     # Long resistors are chains of bars; nets named with a leading underscore are joined by
-    # metal1 between neighbouring bars
+    # metal1 between neighbouring bars. The PD bar ends the row at its bottom, past the VCASP
+    # plate under the row and below the drain straps.
     resistors = [res("poly_12", "VDD", "_P1"), res("poly_12", "_P2", "_P1"),
                  res("poly_12", "_P2", "_P3"), res("poly_12", "VCASP", "_P3"),
                  res("poly_12", "VCASN", "_N3"), res("poly_12", "_N2", "_N3"),
                  res("poly_12", "_N2", "_N1"), res("poly_12", "VDD", "_N1"),
                  res("poly_wide_7", "VDD", "_C1"), res("poly_wide_7", "VCAS", "_C1"),
                  res("poly_06", "IQ", "VFB"),
-                 res("poly_wide_12", "PD", "_D1"), res("poly_wide_12", "_D2", "_D1"),
-                 res("poly_wide_12", "_D2", "_D3"), res("poly_wide_12", "_D4", "_D3"),
-                 res("poly_wide_12", "_D4", "PD_FILTERED")]
+                 res("poly_wide_12", "PD_FILTERED", "_D4"), res("poly_wide_12", "_D3", "_D4"),
+                 res("poly_wide_12", "_D3", "_D2"), res("poly_wide_12", "_D1", "_D2"),
+                 res("poly_wide_12", "_D1", "PD")]
 
     # Sense gate resistors hang from the sense row's channel, right of the row, so that GSP and
     # GSN stay a few microns long
@@ -1056,7 +1057,12 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         drawing.rect(M5, min(start, s0) - 0.8, level - 0.8, (s0 + s1) / 2 + 0.8, level + 0.8, net)
         extent[net].append(level)
 
-    # Straps and port labels
+    # Straps and port labels. The two sides' straps span the same height, so that every track
+    # crossing one crosses the other.
+    for pair in (("DP", "DN"), ("GP", "GN"), ("VCASP", "VCASN")):
+        joint = extent[pair[0]] + extent[pair[1]]
+        for net in pair:
+            extent[net] = list(joint)
     for net in order:
         s0, s1 = straps[net]
         ys = extent[net] or [total_height / 2]
