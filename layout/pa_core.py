@@ -460,8 +460,9 @@ def rows():
     def sink(drain):
         return mos("sink", [drain, "VSS"], "VSN")
     kf, ks, kr = sink("VFB"), sink("SS"), sink("SR")
-    mirror = [ptap, kf, kf, kf, ks, kr, ks, kr, sink("VSN"), sink("NA"), sink("NY"), sink("PQ"),
-              sink("NO"), sink("VSN"), kr, ks, kr, ks, kf, kf, kf, ptap]
+    mirror = [ptap] + repeat(kf, 6) + [ks, kr, ks, kr, sink("VSN"), sink("NA"), sink("NY"), sink("NO"),
+                                      sink("PQ"), sink("NO"), sink("VSN"), kr, ks, kr, ks] + \
+        repeat(kf, 6) + [ptap]
 
     g0, g1 = (mos("gain_mirror", [net, "VSS"], "IGAIN") for net in ("IGAIN", "TE"))
     g2 = mos("dead_zone", ["NY", "VSS"], "IGAIN")

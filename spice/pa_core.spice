@@ -83,11 +83,13 @@ xpq1 VB PQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 xcvb VB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; 50 fF holds the follower gate
 
 * OUTPUT MIRROR
+* NO carries about 60 fF of drawn wiring, so its standing current is 10 uA to keep the
+* mirror pole clear of the loop's falling edge.
 xny1 NO NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1:1 of the rectified current
 xpo0 NO NO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  ; rectified current plus standing
 xpo1 VFB NO VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  ; 1:6
-xmko NO VSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 5 uA standing
-xmkf VFB VSN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  ; 30 uA standing taken off
+xmko NO VSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  ; 10 uA standing against NO's drawn wiring
+xmkf VFB VSN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06  ; 60 uA standing taken off
 
 * POWER-DOWN
 * The clamp gates hang on a filtered copy of PD, so the RF that their gate-drain capacitance picks up
