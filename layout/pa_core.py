@@ -749,9 +749,8 @@ def via_array(drawing, kind, x0, x1, y0, y1, net):
                  net)
 
 
-# Each gate strap stands beside its own side's drain or cascode gate, never the other side's, and
-# LOOP_EN, driven stiffly, keeps the cascode-gate straps off the VFB one
-STRAP_ORDER = ["GP", "DP", "DN", "GN", "VCASN", "VCASP", "LOOP_EN", "VFB", "IQ", "ISENSE", "IGAIN",
+# LOOP_EN, driven stiffly, keeps the VCASN strap off the VFB one
+STRAP_ORDER = ["DP", "DN", "GP", "GN", "VCASP", "VCASN", "LOOP_EN", "VFB", "IQ", "ISENSE", "IGAIN",
                "PD"]
 CP_STRAPS = (2.5, 10.5, 18.5)  # from the centre, each side
 CN_STRAPS = (6.5, 14.5, 22.5)
