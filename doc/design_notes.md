@@ -213,6 +213,28 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   landings with the MIM's own via3 contacts, so the landings sit beside the capacitor. Unwired gate
   contacts were under the metal1 minimum area and get a metal1 tab.
 
+- **Stress of 1.9815 V at ff_cold with the first drawn core** (stress bench, extracted core; 1.9802 V
+  with the schematic core). The PD pin rippled 1.3 mV, which pushed the bias block's power-down
+  inverter past the limit. The DN strap started above the PD track, so PD crossed the DP strap alone
+  (183 aF against 38 aF), the PD filter bar sat over the VCASP plate, and VFB's second harmonic reached
+  PD through the next track. The paired straps now share one height, the PD bar ends the resistor row
+  below the drain straps and the PD track is spaced 3 um from its neighbours, which gives 1.9802 V.
+- **Loop settling of 20.6 ns at ss_cold with the extracted core** (settle bench; 16.9 ns with the
+  schematic core). The mirror nodes NA, NY and NO carry 60 to 80 fF of wiring at a few uA, which slows
+  the falling edge. The output mirror's standing current went from 5 to 10 uA, with 60 uA taken off
+  VFB, which gives 19.8 ns.
+- **P1dB extension of 1.39 dB at tt with the extracted core** (p1db bench; 3.30 dB with the schematic
+  core). With the loop off, the extracted core's P1dB is 11.55 dBm against 9.36 dBm on the schematic,
+  while the loop-on P1dB moves only 0.3 dB. In scratch runs that dropped the extracted capacitance by
+  group, the GP and GN wiring alone brought the loop-off P1dB back to 9.99 dBm, and the bias-node
+  couplings made no difference. GP carries cross-couplings to the other side's cascode source and
+  drain (GP to cn 1.66 fF against GN to cp 0.57 fF, GP to DN 1.38 fF against GN to DP 0.21 fF), and GN
+  3.8 fF more to VSS than GP. Attempts: (1) the dead zone at IGAIN/2, 0.42 IGAIN and 0.375 IGAIN gave
+  1.12, 1.24 and 1.30 dB; (2) the GP strap moved beside DP removed the GP to DN term and gave 1.18 dB
+  with 0.08 dB less gain; (3) 20% and 40% more IGAIN gave 1.21 and 1.29 dB, because the loop-on P1dB
+  moves only 0.1 dB with loop strength. The gate wiring of the output array needs to be made
+  symmetric. This is still open at 1.18 dB.
+
 ## Benches
 
 - **Whole-IP decks with the controller ran at half the speed of the others.** ngspice lowers trtol to 1
