@@ -141,12 +141,13 @@ yet, the row says so and the part stands in ``signoff/pending``.
        so the 12 dB point left the DAC's range. At the second calibration level the driver
        compressed at the low base codes that ss_hot and ff_cold find.
      - blocks gain and calibration
-     - Fifth locked corner ss_cold_lowrc. Driver load of 1.13 kohm poly in parallel with a triode
-       nfet gated from VDD, which narrows the spread over corners, and a base offset of 13 units.
+     - Fifth locked corner ss_cold_lowrc. Driver load of 3.4 kohm poly in parallel with a triode
+       nfet gated from VDD that carries most of the conductance, which narrows the spread over
+       corners, and a base DAC of 24 to 73.6 uA in 1.6 uA units.
      - Locked ``gain`` row at five corners on the extracted core. Project rows on the
        ``gain_codes`` bench (full-scale gain of 13 dB or more, 12 dB code inside the range, step of
        0.3 dB or less, monotonic). Block bench ``driver_linearity`` at the 12 dB code of each
-       corner: the driver still compresses 0.31 to 0.52 dB at the second level (pending).
+       corner: the driver's gain still moves by -0.25 to +0.17 dB at the second level (pending).
    * - T3
      - Compression at 6 dBm output was 1.03 dB at ff, 1.62 V, 85 C with low passives: heat raises the
        PTAT bias and the cascode's drop, and the low supply leaves the stack too little headroom.
