@@ -20,8 +20,8 @@ def period_average(time, value, period, start, stop):
     return edges[:-1] + period / 2, np.array(means)
 
 
-def settling_time(centres, means, step_time, before, band_share=0.05, final_periods=8, least=1e-6):
-    """Time from step_time until the averaged value stays within band_share of its change."""
+def final_level(centres, means, step_time, before, final_periods=8, least=1e-6):
+    """Periods after the step, the mean of their last final_periods, and its change from before."""
     after = centres > step_time
     if after.sum() <= final_periods:
         raise WaveformError("too few periods after the step")
@@ -29,6 +29,12 @@ def settling_time(centres, means, step_time, before, band_share=0.05, final_peri
     change = final - before
     if abs(change) < least:
         raise WaveformError("no change after the step")
+    return after, final, change
+
+
+def settling_time(centres, means, step_time, before, band_share=0.05, final_periods=8, least=1e-6):
+    """Time from step_time until the averaged value stays within band_share of its change."""
+    after, final, change = final_level(centres, means, step_time, before, final_periods, least)
     band = abs(change) * band_share
     outside = np.nonzero(after & (np.abs(means - final) > band))[0]
     if outside.size == 0:
@@ -56,13 +62,7 @@ def edge(time, value, period, step_time, end_time, ahead=5e-9, **options):
 def overshoot(time, value, period, step_time, end_time, ahead=5e-9, final_periods=8, least=1e-6):
     """Largest excursion of the period means past their final level, as a share of the change."""
     centres, means, before = averaged_edge(time, value, period, step_time, end_time, ahead)
-    after = centres > step_time
-    if after.sum() <= final_periods:
-        raise WaveformError("too few periods after the step")
-    final = np.mean(means[after][-final_periods:])
-    change = final - before
-    if abs(change) < least:
-        raise WaveformError("no change after the step")
+    after, final, change = final_level(centres, means, step_time, before, final_periods, least)
     beyond = (means[after] - final) * np.sign(change)
     return max(0.0, float(beyond.max())) / abs(change)
 
