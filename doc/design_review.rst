@@ -135,7 +135,7 @@ yet, the row says so and the part stands in ``signoff/pending``.
        k = 0.75 and Q = 10 kept), retuned. The output load went to about 90 ohm drain to drain, which
        holds the drains to 1.29 V a side at 0 dBm in at ff_cold.
      - Every row rerun at five corners. Project row ``stress_top`` (+3 dBm in, ff_cold): the output
-       cascode peaks at 1.893 V, while a rail device of the comparator misses by 0.2 mV (pending).
+       cascode peaks at 1.880 V on the extracted core, while rail devices miss by 0.3 mV (pending).
    * - T2
      - Slow transistors with low passives (ss, 1.62 V, -20 C) gave 10.54 dB at the full-scale code,
        so the 12 dB point left the DAC's range. At the second calibration level the driver

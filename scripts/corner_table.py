@@ -20,7 +20,7 @@ def cell(values):
     if not values:
         return ""
     if len(values) == 1:
-        return f"{values[0]:.4g}"
+        return f"{values[0]:.5g}"
     return f"{min(values):.4g} to {max(values):.4g}"
 
 

@@ -27,7 +27,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run_folder", help="the p1db run folder, e.g. build/signoff/pa.sim.p1db/spec/p1db/tt")
     parser.add_argument("png")
-    parser.add_argument("--title", default="p1db bench, tt, schematic")
+    parser.add_argument("--title", default="p1db bench, tt, extracted core")
     args = parser.parse_args()
 
     figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)

@@ -31,36 +31,65 @@ RFIN_P/N --> pa_drv ===> interstage ===> pa_core: output pair + cascodes ===> ou
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/pa.toml` of 2026-12-21 (started 21:25
-UTC) on the schematic netlists, with estimated wire loads. No layout is drawn yet, so no figure is
-from an extracted layout, and the model is not built yet, so no figure is from the model. The worst
-corner is named; `doc/datasheet.md` has every corner.
+Every figure below comes from the whole sign-off run that `.ci/run` made on a fresh clone of commit
+53329fa (2026-12-22, `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml`). In every
+bench of `pa.toml` the core (pa_core) is its Magic extraction from the drawn layout and the other
+blocks are schematics with estimated wire loads; the table calls that "extracted core". The trip
+bench runs the detector and comparator alone, on their schematics. The model is not built yet, so no
+figure comes from the model. `doc/datasheet.md` has every corner.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Small-signal gain at -20 dBm | >= 12 dB | 12.96 dB | ss_cold | schematic | met |
-| Compression at 6 dBm output | <= 1 dB | 0.86 dB | ff_cold | schematic | met |
-| Output P1dB, loop on | >= 6 dBm | 11.8 dBm | tt | schematic | met |
-| P1dB above loop off | >= 2 dB | 5.15 dB | tt | schematic | met |
-| PAE at P1dB (stretch) | >= 20 % | 24.5 % | tt | schematic | met |
-| Supply current, mid codes | <= 13 mA | 10.85 mA | tt | schematic | met |
-| Device stress at 0 dBm input | <= 1.98 V | 1.9801 V | ff_cold | schematic | open |
-| Stability, least mu 0.1 to 10 GHz | >= 1 | 1.04 | ss_cold | schematic | met |
-| Loop settling, worst edge | <= 20 ns | 14.5 ns | ss_cold | schematic | met |
-| Wake-up to 2% | <= 500 ns | 43.4 ns | ss_cold | schematic | met |
-| Whole IP with loaded codes | 1 | 1 | all four | schematic | met |
-| Gain after calibration | 11 to 13 dB | 12.19 dB | tt | schematic | met |
-| Model gain against extracted core, calibrated gain and expansion | | | | model | not built |
+| Small-signal gain at -20 dBm | >= 12 dB | 13.23 dB | ss_cold_lowrc | extracted core | met |
+| Compression at 6 dBm output | <= 1 dB | 0.14 dB | ss_hot | extracted core | met |
+| Output P1dB, loop on | >= 6 dBm | 12.89 dBm | tt | extracted core | met |
+| P1dB above loop off | >= 2 dB | 1.10 dB | tt | extracted core | open (3.02 dB with the schematic core) |
+| PAE at P1dB (stretch) | >= 20 % | 25.3 % | tt | extracted core | met |
+| Supply current, mid codes | <= 13 mA | 10.55 mA | tt | extracted core | met |
+| Device stress at 0 dBm input | <= 1.98 V | 1.9802 V | ff_cold | extracted core | open |
+| Stability, least mu 0.1 to 40 GHz | >= 1 | 1.004 | ss_cold | extracted core | met |
+| Loop settling, worst edge | <= 20 ns | 19.8 ns | ss_cold | extracted core | met |
+| Wake-up to 2% | <= 500 ns | 102 ns | ss_cold | extracted core | met |
+| Whole IP with loaded codes | 1 | 1 | all five | extracted core | met |
+| Gain after calibration | 11 to 13 dB | 12.57 dB | tt | extracted core | met |
+| Model gain against the extracted core, calibrated gain and expansion | | | | model | not built |
 | Controller bench, reset test and flow | | | | | not built |
 
-The stress row misses by 0.1 mV on devices that sit across the 1.98 V rails at ff_cold, where carrier
-ripple lifts a precharged node just above VDD. Everything that is open stands in `signoff/pending`
-with its reason, and `doc/design_notes.md` records the attempts.
+Project rows of the same run:
+
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Even-mode mu, 0.1 to 40 GHz | >= 1 | 1.21 | all five | extracted core | met |
+| Overshoot of the averaged VFB step | <= 10 % | 2.0 % | ff_cold | extracted core | met |
+| Device stress at +3 dBm input | <= 1.98 V | 1.9803 V | ff_cold | extracted core | open |
+| Compression at 85 C and 1.62 V | <= 1 dB | 0.40 dB | ff_cold | extracted core | met |
+| Full-scale gain margin | >= 13 dB | GAIN_CODES_FULL | GAIN_CODES_WHERE | extracted core | GAIN_CODES_STATUS |
+| Detector and comparator trip, first reference, 3 sigma | 0 +- 0.6 dBm | 0.41 dBm | ff_cold | schematic | met |
+| Trip, second reference, 3 sigma | 10 +- 0.6 dBm | 10.34 dBm | ss_hot | schematic | met |
+| Comparator offset, 3 sigma | +-10 mV | 5.3 mV | ff_cold | schematic | met |
+| Detector slope at the first trip, 3 sigma | >= 40 mV/dB | 42.4 mV/dB | ss_hot | schematic | met |
+| Loop on against off with no RF, 3 sigma | 0.7 mV, 1 %, 0.05 dB | 0.57 mV, 0.83 %, 0.040 dB | ff_cold | extracted core | met |
+| Output stage against 25 times IQ, 3 sigma | +-20 % | +93.8 % | ff_cold | extracted core | open |
+| Base step about the 12 dB code, 3 sigma | 0 to 0.3 dB | 0.047 to 0.287 dB | ss_cold_lowrc, ff_cold | extracted core | met |
+| Core alone: output pair over IQ (`pa_core.toml`) | 22.5 to 27.5 | 37.3 | ff_cold | extracted core | open |
+
+The drawn core passes DRC (KLayout and Magic), LVS and extraction, and its layout fault is caught.
+Everything that is open stands in `signoff/pending` with its reason, and `doc/design_notes.md`
+records the attempts. The two stress rows miss by 0.2 to 0.3 mV on devices that sit across the
+1.98 V rails at ff_cold, where carrier ripple on the PD net and on precharged nodes lifts them just
+past the rail. The RF-path devices stay at 1.88 V or less at +3 dBm input. The P1dB
+extension is met with the schematic core and lost with the drawn one, whose gate wiring lifts the
+loop-off P1dB.
+
+![The drawn core, pa_core](doc/pa_core_layout.png)
+
+The layout plot is made by `scripts/plot_layout.py` (`make plot`) from the GDS that `make build`
+writes. The core is 139 x 129 um.
 
 ![Gain against output power, loop on and off](doc/p1db_tt.png)
 
-The plot is made by `scripts/plot_p1db.py` from the p1db bench's files of a `signoff sim` run at tt
-on the same netlists (2026-12-21, schematic).
+The gain plot is made by `scripts/plot_p1db.py` from the p1db bench's files of the same run (tt,
+extracted core).
 
 ## Using it
 

@@ -235,6 +235,36 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   moves only 0.1 dB with loop strength. The gate wiring of the output array needs to be made
   symmetric. This is still open at 1.18 dB.
 
+## Corner crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges
+allow, with `make crossings` (`scripts/crossings.py`, which calls `signoff sim scripts/crossings.toml`
+for each bench). The table below is from the netlists of the signal-path repair (branch merge
+c437a5a, schematic core), before the path retune, the detector, comparator and dead-zone changes and
+the drawn core, and it was not run again after them. The extra corners are ss_cold_hv (ss, 1.98 V,
+-20 C, high passives), ff_hot_lv (ff, 1.62 V, 85 C, low), ss_hot_lowrc (ss, 1.62 V, 85 C, low),
+ff_cold_highrc (ff, 1.98 V, -20 C, high), ff_hot_lv_highrc (ff, 1.62 V, 85 C, high), and fs and sf
+at 1.8 V and 27 C. Negative compression is expansion.
+
+| Corner | Gain (dB) | Compression (dB) | Replica error (%) | Loop gain step (dB) | Bias IQ error (%) | DAC DNL (LSB) | Trip 1 (dBm) | Trip 2 (dBm) | Comparator offset (mV) | Function |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.58 | -1.14 | 10.3 | 0.004 | -0.30 | 0.0003 | -0.01 | 9.89 | 0.76 | 1 |
+| ss_cold_hv | 14.27 | -1.90 | 12.5 | 0.004 | 0.72 | 0.016 | 0.09 | 9.80 | 0.22 | 1 |
+| ff_hot_lv | 14.17 | 0.23 | 11.5 | 0.003 | -1.11 | 0.011 | -0.10 | 10.01 | -0.17 | 1 |
+| ss_hot_lowrc | 14.33 | 0.43 | 0.7 | 0.001 | -0.50 | 0.012 | -0.09 | 9.99 | 0.36 | 1 |
+| ff_cold_highrc | 16.55 | -0.53 | 49.7 | 0.009 | -0.38 | 0.016 | 0.12 | 9.83 | 0.66 | 1 |
+| ff_hot_lv_highrc | 15.39 | -0.19 | 11.7 | 0.003 | -1.11 | 0.011 | -0.08 | 10.27 | 0.98 | 1 |
+| fs | 14.82 | -1.31 | 6.6 | 0.003 | 0.54 | 0.050 | -0.03 | 9.87 | -0.19 | 1 |
+| sf | 14.31 | -0.95 | 14.8 | 0.004 | -1.14 | 0.050 | -0.01 | 9.88 | 0.16 | 1 |
+
+- **Gain of 11.97 and 11.92 dB, compression of 1.03 and 1.07 dB, and a failed function bench at
+  ff_hot_lv and ss_hot_lowrc** (crossings on the first landed netlists). Heat at low supply with low
+  passives left too little gain and headroom. The signal-path repair (four-winding transformers, the
+  90 ohm output load and the driver's triode load) cleared both.
+- **Detector slope of 30 to 31 mV/dB at ff_hot_lv and ss_hot_lowrc, 38 at ff_hot_lv_highrc** (trip
+  bench at the crossings, before the detector quad was widened) against 40 mV/dB. The wider quad adds
+  about 15% at ss_hot; the crossings were not run again after it.
+
 ## Benches
 
 - **Whole-IP decks with the controller ran at half the speed of the others.** ngspice lowers trtol to 1
