@@ -63,7 +63,8 @@ Project rows of the same run:
 | Overshoot of the averaged VFB step | <= 10 % | 2.0 % | ff_cold | extracted core | met |
 | Device stress at +3 dBm input | <= 1.98 V | 1.9803 V | ff_cold | extracted core | open |
 | Compression at 85 C and 1.62 V | <= 1 dB | 0.40 dB | ff_cold | extracted core | met |
-| Full-scale gain margin | >= 13 dB | GAIN_CODES_FULL | GAIN_CODES_WHERE | extracted core | GAIN_CODES_STATUS |
+| Full-scale gain margin | >= 13 dB | 13.23 dB | ss_cold_lowrc | extracted core | met |
+| First base code at 12 dB, and the step into it | 1 to 31, <= 0.3 dB | codes 5 to 18, 0.21 dB | ss_hot | extracted core | met |
 | Detector and comparator trip, first reference, 3 sigma | 0 +- 0.6 dBm | 0.41 dBm | ff_cold | schematic | met |
 | Trip, second reference, 3 sigma | 10 +- 0.6 dBm | 10.34 dBm | ss_hot | schematic | met |
 | Comparator offset, 3 sigma | +-10 mV | 5.3 mV | ff_cold | schematic | met |

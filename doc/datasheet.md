@@ -44,6 +44,10 @@ Negative compression is gain expansion.
 | stability_common | 1.21 | 1.21 | 1.21 | 1.21 | 1.21 |
 | loop_overshoot | 1.111 | 0.005976 | 0.1229 | 0.4253 | 2 |
 | stress_top |  |  |  |  | 1.9803 |
+| full_scale_gain | 13.56 | 13.94 | 13.23 | 14.93 | 13.93 |
+| calibration_range | 16 | 13 | 18 | 5 | 15 |
+| calibration_step | 0.1335 | 0.1484 | 0.118 | 0.2133 | 0.1582 |
+| base_monotonic | 0.07269 | 0.07189 | 0.0712 | 0.05365 | 0.08733 |
 | compression_hot |  |  |  |  | 0.4024 |
 | trip_first | -0.06779 to 0.3165 | 0.04764 to 0.3802 |  | -0.2254 to 0.2699 | 0.06091 to 0.4098 |
 | trip_second | 9.84 to 9.968 | 9.774 to 9.915 |  | 10.17 to 10.34 | 9.794 to 9.923 |
@@ -56,8 +60,7 @@ Negative compression is gain expansion.
 | base_step_min | 0.06996 to 0.1912 |  | 0.04711 to 0.1882 |  | 0.08902 to 0.2131 |
 | base_step_max | 0.0769 to 0.2456 |  | 0.03681 to 0.2531 |  | 0.08731 to 0.287 |
 
-The gain_codes rows (full_scale_gain, calibration_range, calibration_step, base_monotonic) are not in
-the table: GAIN_CODES_NOTE
+calibration_range is the first base code at 12 dB, and calibration_step the step into it.
 
 | Row at tt | Limit | Figure |
 |---|---|---|
