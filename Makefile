@@ -2,7 +2,7 @@ BUILD ?= build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid layout plot test pytest function crossings mismatch signoff clean
+.PHONY: all build gmid layout plot test pytest function crossings mismatch calibrate signoff clean
 
 all: build
 
@@ -42,6 +42,11 @@ crossings: build
 CORNER ?= tt
 mismatch: build
 	signoff sim signoff/pa.toml trip quiescent base_step --corner $(CORNER) --samples 30
+
+# Two-step calibration on transistors at one corner, outside CI, with room for 64 search steps
+STEPS ?= 64
+calibrate: build
+	signoff sim signoff/pa.toml calibrate --corner $(CORNER) --at steps=$(STEPS)
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

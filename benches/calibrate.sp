@@ -1,6 +1,8 @@
-* Two-step calibration by the controller, whole IP on transistors
+* Two-step calibration by the controller, whole IP on transistors, second level and reference from the level sweep
 .param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref1_diff=0.298 ref2_diff=0.858
 .param level1_dbm=-12 level2_dbm=-2.45 final_dbm=-20 load_base=0 load_gain=0
+.param steps=40
+.csparam stop={560n + steps*50n}
 .include benches/include/ip.spice
 .include benches/include/rf.spice
 .include benches/include/controller.spice
@@ -23,7 +25,8 @@ vloopin loop_in_a 0 0
 xbstrobe strobe_a 0 0 vlogic vlogic cmp_clk sky130_fd_sc_hd__buf_2
 
 * END OF RUN
-* The run stops about 40 ns after CAL_DONE, time for the -20 dBm gain to settle.
+* The run stops about 40 ns after CAL_DONE, time for the -20 dBm gain to settle, or after
+* the wake wait and `steps` search steps of 50 ns.
 rdone cal_done_a done_late 30k
 cdone done_late 0 1p
 
@@ -34,7 +37,7 @@ set wr_vecnames
 save v(vdd) v(done_late) v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(cal_level_a) v(base0) v(base1) v(base2) v(base3) v(base4)
 + v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(cmp) v(strobe_a)
 stop when v(done_late) > 1.3
-tran 10p 2560n 0 20p
+tran 10p $&stop 0 20p
 wrdata calibrate.dat v(rfout_p) v(rfout_n) v(cal_done_a) v(cal_fail_a) v(strobe_a)
 
 * CODES IN FORCE AT THE END

@@ -159,7 +159,11 @@ if f2 = 1
 end
 echo "slope1_mv_db = $&s1"
 echo "slope2_mv_db = $&s2"
-echo "cmp_offset_mv = $&offset_mv"
+* An offset outside the servo's reach leaves every decision on one side: no figure then.
+let dithered = (highs gt 0) and (highs lt count)
+if dithered = 1
+  echo "cmp_offset_mv = $&offset_mv"
+end
 echo "servo_high_decisions = $&highs"
 echo "settle_drift_mv = $&drift_mv"
 let p0 = powers[0]
