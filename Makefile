@@ -2,7 +2,7 @@ BUILD ?= build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid layout plot test pytest function crossings mismatch signoff clean
+.PHONY: all build gmid layout plot plots test pytest function crossings mismatch signoff clean
 
 all: build
 
@@ -21,6 +21,14 @@ $(BUILD)/layout/pa_core.gds: layout/pa_core.py
 
 plot: $(BUILD)/layout/pa_core.gds
 	$(PYTHON) scripts/plot_layout.py $< doc/pa_core_layout.png
+
+# Datasheet plots from the files of a whole run
+RUN ?= $(BUILD)/signoff/pa
+plots: plot
+	$(PYTHON) scripts/plot_p1db.py $(RUN)/spec/p1db/tt doc/p1db_tt.png
+	$(PYTHON) scripts/plot_wake.py $(RUN)/spec/wake/tt doc/wake_tt.png
+	$(PYTHON) scripts/plot_settle.py $(RUN)/spec/settle/tt doc/settle_tt.png
+	$(PYTHON) scripts/plot_samples.py $(RUN) trip.trip1_dbm doc/trip1_samples.png --min -0.6 --max 0.6 --unit dBm
 
 -include rtl/rtl.mk
 
