@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import codes, netlist, p1db, rf, settle, stability, stress, wake
+from . import codes, flow, netlist, p1db, rf, settle, stability, stress, wake
 from .waveform import WaveformError, column, read_raw_ascii, read_wrdata
 
 CARRIER = 2.44e9
@@ -231,6 +231,27 @@ def calibrate_bench(args):
     show("gain_db", rf.gain_db(rf.amplitude(time, out, CARRIER, time[-1] - args.window, time[-1]), args.final_dbm))
 
 
+def read_text(name):
+    try:
+        with open(name) as f:
+            return f.read()
+    except OSError as error:
+        raise WaveformError(f"{name}: {error.strerror}") from error
+
+
+def flow_bench(args):
+    routing, antenna_nets, antenna_pins = flow.route_violations(read_text(args.route))
+    setup, hold, corners = flow.worst_slacks([read_text(name) for name in args.timing])
+    for name, corner_setup, corner_hold in corners:
+        print(f"corner {name}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns")
+    show("routing_violations", routing)
+    show("antenna_nets", antenna_nets)
+    show("antenna_pins", antenna_pins)
+    show("route_violations", routing + antenna_nets + antenna_pins)
+    show("setup_slack_ns", setup)
+    show("hold_slack_ns", hold)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -297,6 +318,11 @@ def main(argv=None):
     command.add_argument("--window", type=float, default=8e-9)
     command.add_argument("--vdd", type=float, default=1.8)
     command.set_defaults(run=calibrate_bench)
+
+    command = commands.add_parser("flow")
+    command.add_argument("--route", required=True)
+    command.add_argument("--timing", nargs="+", required=True)
+    command.set_defaults(run=flow_bench)
 
     args = parser.parse_args(argv)
     try:

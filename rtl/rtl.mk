@@ -9,7 +9,7 @@ VVP ?= vvp
 RTL_SOURCES := rtl/pa_ctrl.sv
 RTL_TB := rtl/tb/pa_ctrl_directed_tb.sv
 
-.PHONY: rtl rtl-test
+.PHONY: rtl rtl-test logic reset flow
 
 rtl: $(RTL_BUILD)/pa_ctrl.vvp
 
@@ -26,3 +26,13 @@ $(RTL_BUILD)/pa_ctrl_directed_tb.vvp: $(RTL_SOURCES) $(RTL_TB) | $(RTL_BUILD)
 
 $(RTL_BUILD):
 	mkdir -p $@
+
+# Self-checking bench and reset test, compiled afresh on every run so that a patched copy of the
+# RTL is the one simulated. Failures are counted in the printed figures, not in the exit status.
+logic reset: | $(RTL_BUILD)
+	@$(IVERILOG) -g2012 -o $(RTL_BUILD)/pa_ctrl_$@_tb.vvp $(RTL_SOURCES) rtl/tb/pa_ctrl_$@_tb.sv
+	@$(VVP) -n $(RTL_BUILD)/pa_ctrl_$@_tb.vvp
+
+# Stock OpenROAD flow at the slow and fast corners
+flow:
+	flow/run.sh
