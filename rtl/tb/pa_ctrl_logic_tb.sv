@@ -344,7 +344,7 @@ module pa_ctrl_logic_tb;
                             input integer kind, input integer length, input logic last_step);
     string  name, kind_name, level_name;
     integer waited, strobes_before;
-    logic   aborts, found;
+    logic   aborts, started, found, old_loop;
     kind_name = "PD with LOAD";
     if (kind == ABORT_PD) kind_name = "PD";
     if (kind == ABORT_LOAD) kind_name = "LOAD";
@@ -352,18 +352,22 @@ module pa_ctrl_logic_tb;
     name = $sformatf("%s %0d cycle(s) in cycle %0d of the %s step at code %0d", kind_name, length,
                      step_cycle, level_name, code);
     aborts = !last_step || step_cycle < 7;
+    old_loop = length == 1;
 
-    load(OLD_BASE, OLD_GAIN, 1'b1);
+    // The old base code is not 0, so the search start shows.
+    load(OLD_BASE, OLD_GAIN, old_loop);
     CAL_START = 1'b1;
     start_requested = 1'b1;
     waited = 0;
+    started = 1'b0;
     found = 1'b0;
     while (!found && waited < 2 * 32 * 5 + 20) begin
       cycles(1);
       CAL_START = 1'b0;
       waited++;
-      found = !CAL_DONE && (level ? CAL_LEVEL && GAIN_CODE == code
-                                  : !CAL_LEVEL && !LOOP_EN && BASE_CODE == code);
+      started = started || (BASE_CODE == 5'd0 && !LOOP_EN && !CAL_LEVEL);
+      found = started && !CAL_DONE && (level ? CAL_LEVEL && GAIN_CODE == code
+                                             : !CAL_LEVEL && BASE_CODE == code);
     end
     check($sformatf("%s: step reached", name), found);
     if (!found) return;
@@ -389,8 +393,8 @@ module pa_ctrl_logic_tb;
             !CAL_DONE && !CAL_FAIL);
     else
       check($sformatf("%s: aborts and restores the old codes", name),
-            BASE_CODE == OLD_BASE && GAIN_CODE == OLD_GAIN && LOOP_EN && !CAL_LEVEL && !CAL_DONE &&
-            !CAL_FAIL);
+            BASE_CODE == OLD_BASE && GAIN_CODE == OLD_GAIN && LOOP_EN == old_loop && !CAL_LEVEL &&
+            !CAL_DONE && !CAL_FAIL);
     if (kind != ABORT_LOAD) check($sformatf("%s: no strobe", name), strobes == strobes_before);
 
     cycles(WAKE_CYCLES + 30);
