@@ -4,12 +4,14 @@ export PLATFORM = sky130hd
 
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)..)
-LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+LIB_DIR := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/pa_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 
 # SLOW AND FAST CORNERS
+# The kit's nearest Liberty corners at or beyond the IP's 1.62 to 1.98 V and -20 to 85 C. None is
+# characterised above 1.95 V.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

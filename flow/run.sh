@@ -29,7 +29,7 @@ for corner in slow fast; do
 done
 
 synthesised=$(awk '$NF == "cells" {print $1; exit}' "$work/reports/sky130hd/pa_ctrl/base/synth_stat.txt")
-placed=$(grep -o '"finish__design__instance__count__stdcell": [0-9]*' "$logs/6_report.json" | grep -o '[0-9]*$')
+placed=$(grep -o '"finish__design__instance__count__stdcell": [0-9]*' "$logs/6_report.json" | grep -o '[0-9]*$' || true)
 echo "cells: ${synthesised:-?} after synthesis, ${placed:-?} placed with taps and repair buffers"
 echo "flow run time: $((SECONDS - start)) s"
 python3 -m measure.cli flow --route "$logs/5_2_route.log" \
