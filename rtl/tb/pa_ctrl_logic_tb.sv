@@ -34,8 +34,10 @@ module pa_ctrl_logic_tb;
     checks = checks + 1;
     if (condition !== 1'b1) begin
       failures = failures + 1;
-      $display("FAIL %s (t=%0t base=%0d gain=%0d loop=%b level=%b done=%b fail=%b)", name, $time,
-               BASE_CODE, GAIN_CODE, LOOP_EN, CAL_LEVEL, CAL_DONE, CAL_FAIL);
+      // Only the first hundred are listed, so a broken controller does not flood the log.
+      if (failures <= 100)
+        $display("FAIL %s (t=%0t base=%0d gain=%0d loop=%b level=%b done=%b fail=%b)", name, $time,
+                 BASE_CODE, GAIN_CODE, LOOP_EN, CAL_LEVEL, CAL_DONE, CAL_FAIL);
     end
   endtask
 
