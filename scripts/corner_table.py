@@ -1,8 +1,18 @@
 """Markdown table of a sign-off run's figures, one row a spec row and one column a corner."""
 import csv
 import sys
+import tomllib
 
 CORNERS = ["tt", "ss_cold", "ss_cold_lowrc", "ss_hot", "ff_cold"]
+
+# Benches whose netlists are not the whole IP with the extracted core
+SOURCES = {
+    "model": "model",
+    "logic": "RTL (Icarus)",
+    "reset": "RTL (Icarus)",
+    "flow": "stock flow",
+    "trip": "schematic",
+}
 
 
 def read(path):
@@ -16,6 +26,15 @@ def read(path):
     return figures
 
 
+def row_benches(configuration):
+    rows = {}
+    for name in (configuration, "signoff/pa.limits.toml"):
+        with open(name, "rb") as f:
+            for spec in tomllib.load(f).get("spec", []):
+                rows[spec["name"]] = (spec["figure"].split(".")[0], spec.get("unit", ""))
+    return rows
+
+
 def cell(values):
     if not values:
         return ""
@@ -24,12 +43,14 @@ def cell(values):
     return f"{min(values):.4g} to {max(values):.4g}"
 
 
-def table(figures):
-    lines = ["| Row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+def table(figures, rows):
+    lines = ["| Row | Unit | Source | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for row, by_corner in figures.items():
-        lines.append(f"| {row} | " + " | ".join(cell(by_corner.get(c, [])) for c in CORNERS) + " |")
+        bench, unit = rows.get(row, ("", ""))
+        source = SOURCES.get(bench, "extracted core")
+        lines.append(f"| {row} | {unit} | {source} | " + " | ".join(cell(by_corner.get(c, [])) for c in CORNERS) + " |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    print(table(read(sys.argv[1])))
+    print(table(read(sys.argv[1]), row_benches(sys.argv[2] if len(sys.argv) > 2 else "signoff/pa.toml")))
