@@ -17,7 +17,7 @@ save v(rfout_p) v(rfout_n)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam base_code = $code
   reset
-  tran 5p 30n 0 10p
+  tran 5p 20n 0 10p
   wrdata gain_code_$code v(rfout_p) v(rfout_n)
   destroy all
 end
