@@ -54,7 +54,7 @@ mismatch: build
 # Two-step calibration on transistors at one corner, outside CI, with room for 64 search steps
 STEPS ?= 64
 calibrate: build
-	signoff sim signoff/pa.toml calibrate --corner $(CORNER) --at steps=$(STEPS)
+	signoff sim signoff/pa.toml calibrate --corner $(CORNER) --at steps=$(STEPS) --out $(BUILD)/calibrate_$(CORNER)
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

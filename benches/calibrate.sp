@@ -2,7 +2,7 @@
 .param carrier=2.44e9 iref_27c=10u ref_cm=1.0 ref1_diff=0.298 ref2_diff=0.858
 .param level1_dbm=-12 level2_dbm=-2.45 final_dbm=-20 load_base=0 load_gain=0
 .param steps=40
-.csparam stop={560n + steps*50n}
+.csparam stop={800n + steps*50n}
 .include benches/include/ip.spice
 .include benches/include/rf.spice
 .include benches/include/controller.spice
@@ -26,7 +26,7 @@ xbstrobe strobe_a 0 0 vlogic vlogic cmp_clk sky130_fd_sc_hd__buf_2
 
 * END OF RUN
 * The run stops about 40 ns after CAL_DONE, time for the -20 dBm gain to settle, or after
-* the wake wait and `steps` search steps of 50 ns.
+* the wake wait, the two levels' 120 ns of extra settling and `steps` search steps of 50 ns.
 rdone cal_done_a done_late 30k
 cdone done_late 0 1p
 

@@ -26,6 +26,7 @@ module pa_ctrl (
   localparam logic [2:0] STROBE_PHASE = 3'd3;
   localparam logic [2:0] SAMPLE_PHASE = 3'd4;
   localparam logic [1:0] COMMIT_CYCLES = 2'd2;
+  localparam logic [3:0] START_CYCLES = 4'd12;  // extra settling before the first strobe of a step
 
   typedef enum logic [1:0] {
     IDLE,
@@ -38,6 +39,7 @@ module pa_ctrl (
   logic [2:0] phase;  // 0..2 settle, 3 strobe, 4 sample
   logic [5:0] wake_count;
   logic [1:0] commit_count;
+  logic [3:0] start_count;
   logic       start_pending;
   logic       start_previous;
   logic       strobe;
@@ -62,6 +64,7 @@ module pa_ctrl (
       phase          <= '0;
       wake_count     <= WAKE_CYCLES;
       commit_count   <= '0;
+      start_count    <= '0;
       start_pending  <= 1'b0;
       start_previous <= 1'b0;
       strobe         <= 1'b0;
@@ -122,6 +125,7 @@ module pa_ctrl (
           saved_loop    <= LOOP_EN;
           state         <= BASE_SEARCH;
           phase         <= '0;
+          start_count   <= START_CYCLES;
           BASE_CODE     <= '0;
           LOOP_EN       <= 1'b0;
           CAL_LEVEL     <= 1'b0;
@@ -138,6 +142,13 @@ module pa_ctrl (
           commit_count <= commit_count - 1'b1;
         end
 
+      // LEAP SETTLING
+      // The jump from the held codes to code 0, and the switch of level, loop and reference, move
+      // the path by several dB. The driver's gate feed takes about 100 ns to follow at ss_hot, so the
+      // first decision of each step waits START_CYCLES more than a one-code move does.
+      end else if (start_count != '0) begin
+        start_count <= start_count - 1'b1;
+
       // SEARCH STEP
       end else if (phase != SAMPLE_PHASE) begin
         phase  <= phase + 1'b1;
@@ -149,10 +160,11 @@ module pa_ctrl (
         phase <= '0;
         if (CMP || BASE_CODE == 5'd31) begin
           if (!CMP) CAL_FAIL <= 1'b1;
-          state     <= GAIN_SEARCH;
-          GAIN_CODE <= '0;
-          LOOP_EN   <= 1'b1;
-          CAL_LEVEL <= 1'b1;
+          state       <= GAIN_SEARCH;
+          start_count <= START_CYCLES;
+          GAIN_CODE   <= '0;
+          LOOP_EN     <= 1'b1;
+          CAL_LEVEL   <= 1'b1;
         end else begin
           BASE_CODE <= BASE_CODE + 1'b1;
         end

@@ -134,8 +134,10 @@ module pa_ctrl_directed_tb;
     loop_seen_high  = 1'b0;
     level_seen_high = 1'b0;
     strobes_before  = strobes;
+    wait_base_change(30, step_cycles);
+    check("first base step is 17 cycles", step_cycles == 17 && BASE_CODE == 1);
     wait_base_change(10, step_cycles);
-    check("base step is five cycles", step_cycles == 5 && BASE_CODE == 1);
+    check("base step is five cycles", step_cycles == 5 && BASE_CODE == 2);
     while (!CAL_LEVEL && BASE_CODE < 31) begin
       if (LOOP_EN) loop_seen_high = 1'b1;
       cycles(1);

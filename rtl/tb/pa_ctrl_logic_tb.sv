@@ -22,7 +22,9 @@ module pa_ctrl_logic_tb;
 
   localparam integer WAKE_CYCLES = 50;
   localparam integer REFERENCE_MDB = 12000;  // 12 dB of gain at both levels
-  localparam integer SETTLE_NS = 25;  // path and detector, inside the three settling cycles
+  localparam integer SETTLE_NS = 25;  // path and detector after a one-code move
+  localparam integer LEAP_NS = 100;  // after a jump of the codes or a switch of level or loop
+  localparam integer START_CYCLES = 12;  // extra settling before the first strobe of a step
   localparam integer WAKE_NS = 400;  // driver and detector, inside the 500 ns wait
   localparam integer DECISION_NS = 1;
 
@@ -57,10 +59,18 @@ module pa_ctrl_logic_tb;
   integer     pd_fall_ns = 0;
 
   // Each change reaches the detector's output SETTLE_NS later, in order.
-  always @(BASE_CODE) settled_base <= #SETTLE_NS BASE_CODE;
-  always @(GAIN_CODE) settled_gain <= #SETTLE_NS GAIN_CODE;
-  always @(LOOP_EN) settled_loop <= #SETTLE_NS LOOP_EN;
-  always @(CAL_LEVEL) settled_level <= #SETTLE_NS CAL_LEVEL;
+  // A jump of more than one code takes the path LEAP_NS to follow, as does a switch of loop or level.
+  function automatic integer settle_ns(input logic [4:0] from, input logic [4:0] to);
+    integer jump;
+    if (^from === 1'bx) return LEAP_NS;
+    jump = integer'(to) - integer'(from);
+    return (jump > 1 || jump < -1) ? LEAP_NS : SETTLE_NS;
+  endfunction
+
+  always @(BASE_CODE) settled_base <= #(settle_ns(settled_base, BASE_CODE)) BASE_CODE;
+  always @(GAIN_CODE) settled_gain <= #(settle_ns(settled_gain, GAIN_CODE)) GAIN_CODE;
+  always @(LOOP_EN) settled_loop <= #LEAP_NS LOOP_EN;
+  always @(CAL_LEVEL) settled_level <= #LEAP_NS CAL_LEVEL;
   always @(negedge PD) pd_fall_ns = $time;
 
   function automatic logic reached(input integer gain_mdb, input integer slope_uv);
@@ -203,7 +213,8 @@ module pa_ctrl_logic_tb;
           {BASE_CODE, GAIN_CODE, LOOP_EN, CAL_LEVEL} == {edge_base, edge_gain, edge_loop, edge_level}
           && cycle - change_cycle >= 3);
     if (step_continues) check("search step is five cycles", cycle - strobe_cycle == 5);
-    else check("first strobe three cycles after the step starts", cycle == change_cycle + 3);
+    else check("first strobe of a step START_CYCLES + 3 cycles after it starts",
+               cycle == change_cycle + 3 + START_CYCLES);
     step_continues = 1'b0;
     strobe_cycle = cycle;
     strobe_base = BASE_CODE;
@@ -309,7 +320,7 @@ module pa_ctrl_logic_tb;
     load(old_base, old_gain, old_loop);
     strobes_before = strobes;
     pulse_start;
-    wait_done(2 * 32 * 5 + 20);
+    wait_done(2 * (32 * 5 + START_CYCLES) + 20);
     check($sformatf("%s: search ends with CAL_DONE", name), CAL_DONE);
     check($sformatf("%s: base code %0d held", name, base_held), BASE_CODE == base_held);
     check($sformatf("%s: gain code %0d held", name, gain_held), GAIN_CODE == gain_held);
@@ -342,6 +353,7 @@ module pa_ctrl_logic_tb;
   // Starts a search from known codes, waits for the step at one code of one level, and asserts
   // PD, LOAD or both in one cycle of it. Cycles 0 to 4 are settle, settle, settle, strobe and
   // sample, and on the last gain step cycles 5 and 6 wait for the commit and 7 follows CAL_DONE.
+  // The step at code 0 starts a level and has START_CYCLES more settling cycles ahead of these.
   task automatic abort_step(input logic level, input logic [4:0] code, input integer step_cycle,
                             input integer kind, input integer length, input logic last_step);
     string  name, kind_name, level_name;
@@ -353,7 +365,7 @@ module pa_ctrl_logic_tb;
     level_name = level ? "gain" : "base";
     name = $sformatf("%s %0d cycle(s) in cycle %0d of the %s step at code %0d", kind_name, length,
                      step_cycle, level_name, code);
-    aborts = !last_step || step_cycle < 7;
+    aborts = !last_step || step_cycle < 7 + (code == 5'd0 ? START_CYCLES : 0);
     old_loop = length == 1;
 
     // The old base code is not 0, so the search start shows.
@@ -363,7 +375,7 @@ module pa_ctrl_logic_tb;
     waited = 0;
     started = 1'b0;
     found = 1'b0;
-    while (!found && waited < 2 * 32 * 5 + 20) begin
+    while (!found && waited < 2 * (32 * 5 + START_CYCLES) + 20) begin
       cycles(1);
       CAL_START = 1'b0;
       waited++;
@@ -419,7 +431,9 @@ module pa_ctrl_logic_tb;
     steps_level = '{1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1};
     steps_last  = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
     for (integer step = 0; step < 6; step++)
-      for (integer step_cycle = 0; step_cycle < (steps_last[step] ? 8 : 5); step_cycle++)
+      for (integer step_cycle = 0;
+           step_cycle < (steps_last[step] ? 8 : 5) + (steps_code[step] == 5'd0 ? START_CYCLES : 0);
+           step_cycle++)
         for (integer kind = ABORT_PD; kind <= ABORT_BOTH; kind++)
           for (integer length = 1; length <= 3; length += 2)
             abort_step(steps_level[step], steps_code[step], step_cycle, kind, length,
@@ -445,7 +459,7 @@ module pa_ctrl_logic_tb;
       cycles(start_delay);
       pulse_start;
     end
-    wait_done(WAKE_CYCLES + 2 * 32 * 5 + 20);
+    wait_done(WAKE_CYCLES + 2 * (32 * 5 + START_CYCLES) + 20);
     check($sformatf("%s: search completes", name), CAL_DONE);
     check($sformatf("%s: codes as on a woken path", name),
           BASE_CODE == base_held && GAIN_CODE == gain_held && !CAL_FAIL);
@@ -461,7 +475,7 @@ module pa_ctrl_logic_tb;
     RST_N = 1'b1;
     cycles(3);
     pulse_start;
-    wait_done(WAKE_CYCLES + 2 * 32 * 5 + 20);
+    wait_done(WAKE_CYCLES + 2 * (32 * 5 + START_CYCLES) + 20);
     check("start during the wake wait after reset: search completes", CAL_DONE);
     check("start during the wake wait after reset: codes as on a woken path",
           BASE_CODE == first_base() && GAIN_CODE == first_gain(first_base()));
