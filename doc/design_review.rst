@@ -5,8 +5,8 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
 fault that a reviewer could show with a worked case, the fix that went into the plan, and the test
 or run that now covers it. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2
 come from a second reading of the plan and the specification. Rows T1 to T5 come from a review of the
-first landed circuit, whose cases were simulated on its netlists. Where the covering part is not built
-yet, the row says so and the part stands in ``signoff/pending``.
+first landed circuit, whose cases were simulated on its netlists, and T6 was found on transistors
+outside CI. Where a case is still open, the row says so and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +81,10 @@ yet, the row says so and the part stands in ``signoff/pending``.
      - Precedence RST_N, PD, LOAD, search. PD aborts and restores the old codes. LOAD aborts and
        writes. An abort drops CAL_LEVEL and CAL_DONE. Raw PD blocks the strobe, and a decision
        sampled within two cycles of PD rising is never committed.
-     - Directed controller bench: LOAD and PD mid-step. The self-checking bench with LOAD and PD on
-       every cycle of a step comes with the logic bench (pending).
+     - Logic bench (row ``logic_bench``): PD, LOAD and both together, one and three cycles long, on
+       every cycle of the first, a middle and the last step of both levels, on three table sets,
+       including the two commit cycles and the cycle after CAL_DONE, with the old loop state on and
+       off. The directed controller bench keeps its mid-step cases.
    * - R9
      - A 2 x 50 ohm termination tied the pins to the driver's gate bias, so a DC-referenced source
        pulled the bias near 0 V.
@@ -104,7 +106,8 @@ yet, the row says so and the part stands in ``signoff/pending``.
      - CI over time
      - The calibrate bench stops at CAL_DONE or after 40 steps, and the p1db bench has its own
        budget.
-     - ``calibrate`` bench step bound, CI run time per bench in the signoff report.
+     - ``calibrate`` bench step bound (40 in CI, 64 with ``make calibrate``), CI run time per bench
+       in the signoff report.
    * - S1
      - The driver sat in moderate inversion with fixed gate bias, so at -12 dBm it expanded by about
        0.55 dB at tt and 0.9 dB at ff_cold. The calibrated gain could then land near 10.65 dB at
@@ -123,8 +126,10 @@ yet, the row says so and the part stands in ``signoff/pending``.
      - The controller waits 50 cycles (500 ns) after PD falls or reset is released before the first
        search step, and remembers a CAL_START that arrives during the wait. The driver and detector
        must wake within that time.
-     - Directed controller bench (CAL_START one cycle after PD falls). The ``wake`` bench covers the
-       output stage. The logic bench case comes with the logic bench (pending).
+     - Logic bench: CAL_START one cycle after PD falls, during the wake wait, during PD, in PD's
+       last cycle, after a one-cycle PD and during the wake wait after reset, each against the codes
+       of a fully woken path, whose model reads "not reached" for 400 ns after PD falls. The
+       ``wake`` bench covers the output stage.
    * - T1
      - The lumped transformers coupled each half-winding only to the facing half of the other
        winding. With the halves of a winding coupled at 0.9, the output pair's second harmonic
@@ -178,3 +183,16 @@ yet, the row says so and the part stands in ``signoff/pending``.
        Gain, compression, stress and supply current hold at the higher current.
      - Core row ``core_iq`` on the extracted core and mismatch row ``replica_ratio`` at every corner,
        both pending.
+   * - T6
+     - The second calibration step used one level (-2 dBm) and one reference at every corner, set
+       from the typical circuit. At ss_hot the output peaked at 8.9 dBm against the 10 dBm
+       reference and the gain code ran to 31 with CAL_FAIL. Once the level followed the circuit, the
+       base search at ss_hot held code 0, because the first strobe came 30 ns after the jump from
+       code 16 to code 0, before the driver's gate feed had followed.
+     - blocks calibration off typical
+     - The calibrate bench sweeps the uncalibrated circuit first (reset codes, loop on) and puts
+       the second level 3 dB below its input P1dB, with the reference for 12 dB of gain there. The
+       controller waits 12 more cycles before the first strobe of each level.
+     - ``calibrate`` bench at tt (row calibration) and ``make calibrate`` at ss_hot and
+       ss_cold_lowrc, recorded in the design notes (12.63 and 12.55 dB). Logic bench with a path
+       model that takes 100 ns to follow a jump of codes or level.

@@ -235,6 +235,37 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   moves only 0.1 dB with loop strength. The gate wiring of the output array needs to be made
   symmetric. This is still open at 1.18 dB.
 
+## Calibration
+
+- **Gain search ran to code 31 with CAL_FAIL at ss_hot and ff_cold** (calibrate on transistors, first
+  landed netlists, outside CI). The second level was one input (-2 dBm) and one reference taken from
+  the typical circuit, and at ss_hot that level lay beyond what the loop could hold. The calibrate
+  bench now runs a level sweep first (`benches/calibrate_level.sp`, reset codes 16 and 16, loop on,
+  -20 dBm and then 1 dB steps from -6 to +6 dBm) and puts the second level 3 dB below that
+  circuit's own input P1dB. Its reference is the detector level for 12 dB of gain there, on the
+  line through the two trip references in log terms (0.298 V for 0 dBm and 0.900 V for 10 dBm).
+- **Base search held code 0 at ss_hot, gain search ran to 31 with CAL_FAIL, 10.69 dB** (`make
+  calibrate CORNER=ss_hot`, extracted core, controller with three settling cycles). The search
+  starts by jumping from the held code 16 to code 0, which moves the path by about 3 dB, and the
+  driver's gate feed (20 kohm into 0.8 pF of coupling capacitance) had not followed 30 ns later.
+  The output was still 0.9 dB high at the first strobe, so the comparator read "reached". The
+  controller now waits 12 more cycles (120 ns) before the first strobe of each level, and the logic
+  bench models a jump of more than one code, or a switch of level or loop, as taking 100 ns. The
+  same run then held base code 7, gain code 0 and 12.63 dB.
+
+We ran the whole two-step search on transistors outside CI with `make calibrate CORNER=...` (64
+steps allowed, extracted core), after both fixes:
+
+| Corner | Uncalibrated input P1dB | Second level | Base code | Gain code | Steps | Gain after calibration |
+|---|---|---|---|---|---|---|
+| tt | 2.03 dBm | -0.97 dBm | 18 | 0 | 20 | 12.60 dB |
+| ss_hot | -3.91 dBm | -6.91 dBm | 7 | 0 | 9 | 12.63 dB |
+| ss_cold_lowrc | 0.14 dBm | -2.86 dBm | 21 | 0 | 23 | 12.55 dB |
+
+At every corner the path already reached the second reference at gain code 0, so the loop stays at
+its weakest setting after calibration. The model's figures at the same corners are in the next
+table.
+
 ## Corner crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges
