@@ -11,7 +11,7 @@ from measure.waveform import WaveformError, column, read_wrdata
 
 from . import decks, search, spice
 from .describing import Spline
-from .path import Core, Detector, Driver, Path, comparator_offset, dac_currents, grid
+from .path import Core, Detector, Driver, Path, comparator_offset, dac_currents, grid, reshape
 from .spice import ModelError
 
 CARRIER = 2.44e9
@@ -83,7 +83,6 @@ def main():
                      ["difference", "common"])
     levels = grid(*DETECTOR_GRIDS["RF_SWEEP"])
     references = grid(*DETECTOR_GRIDS["REF_SWEEP"])
-    from .path import reshape
     difference = reshape(rows["difference"][0], levels, references, "detector")
     common = reshape(rows["common"][0], levels, references, "detector common mode")
     ratio = float(ac["detector_ratio"](base_currents[RESET_CODE]))
@@ -100,9 +99,9 @@ def main():
     grids = core_grids(vdd, gain_currents[-1])
     gain_grid = grid(*grids["GAIN_SWEEP"])
     cascode = float(ac["cascode_ratio"](base_currents[RESET_CODE]))
-    rows = spice.run("core", decks.core(header, netlist, currents, cascode, grids), folder,
-                     ["loop_off", "quiescent", "loop", "sense", "drain", "gate"])
-    core = Core(vdd, rows, grids, gain_grid)
+    rows = spice.run("core", decks.core(header, netlist, currents, cascode, gain_currents[1], grids), folder,
+                     ["loop_off", "quiescent", "loop", "loop_first", "sense", "drain", "gate"])
+    core = Core(vdd, rows, grids, gain_grid, gain_currents[1])
     driver_currents = dict(currents, ibase=base_currents[RESET_CODE])
     rows = spice.run("driver", decks.driver(header, netlist, driver_currents, DRIVER_GRIDS), folder,
                      ["drain", "vct"])

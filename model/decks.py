@@ -239,6 +239,10 @@ alter rss=1e-3
 dc vdelta DELTA_SWEEP igain_src GAIN_SWEEP
 let loop_vfb = v(vfb)
 echo MODEL loop $&loop_vfb
+alter igain_src dc=FIRST_GAIN
+dc vdelta DELTA_SWEEP
+let first_vfb = v(vfb)
+echo MODEL loop_first $&first_vfb
 
 * SENSE PAIR, BOTH GATES FORCED
 alter igain_src dc=0
@@ -269,9 +273,12 @@ def sweep_text(start, stop, step):
     return f"{start:.9g} {stop + 1e-3 * step:.9g} {step:.9g}"
 
 
-def core(header, netlist, currents, cascode_ratio, grids):
-    """DC tables of the drawn core: loop transfer, sense pair and one output side."""
-    body = CORE.replace("CASCODE_RATIO", f"{cascode_ratio:.6g}")
+def core(header, netlist, currents, cascode_ratio, first_gain, grids):
+    """DC tables of the drawn core: loop transfer, sense pair and one output side.
+
+    The loop transfer also runs at the gain DAC's first code, whose dead zone differs from none.
+    """
+    body = CORE.replace("CASCODE_RATIO", f"{cascode_ratio:.6g}").replace("FIRST_GAIN", f"{first_gain:.6e}")
     for name in ("IQ", "ISENSE", "IGAIN"):
         body = body.replace(f" {name}\n", f" {currents[name.lower()]:.6e}\n")
     body = body.replace("IGAIN_VALUE", f"{currents['igain']:.6e}")

@@ -136,14 +136,18 @@ class Path:
 # DRAWN CORE TABLES
 
 class Core:
-    def __init__(self, vdd, rows, grids, gain_currents_grid):
+    def __init__(self, vdd, rows, grids, gain_currents_grid, first_gain):
         self.vdd = vdd
         self.vfb_off = rows["loop_off"][0][0]
         self.ss, self.sr, self.sense_gate, self.vfb_on = rows["quiescent"][0]
 
         deltas = grid(*grids["DELTA_SWEEP"])
-        self.loop_table = Table(deltas, gain_currents_grid,
-                                reshape(rows["loop"][0], deltas, gain_currents_grid, "loop"))
+        loop = reshape(rows["loop"][0], deltas, gain_currents_grid, "loop")
+        first = reshape(rows["loop_first"][0], deltas, [first_gain], "loop at the first code")
+        if not 0 < first_gain < gain_currents_grid[1]:
+            raise ModelError("first gain code current not between the table's first two")
+        self.loop_table = Table(deltas, np.insert(gain_currents_grid, 1, first_gain),
+                                np.insert(loop, 1, first[0], axis=0))
         self.deltas = deltas
 
         gates = grid(*grids["SENSE_SWEEP"])

@@ -2,7 +2,6 @@
 import os
 import re
 import subprocess
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROW = re.compile(r"^MODEL\s+(\S+)\s+(.*)$")
@@ -13,8 +12,6 @@ FAILURE = re.compile(r"(error|singular matrix|timestep too small|no convergence|
 class ModelError(RuntimeError):
     pass
 
-
-timing = []
 
 
 def environment():
@@ -56,7 +53,6 @@ def run(name, deck, folder, expected, limit_seconds=120):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
         f.write(deck)
-    started = time.time()
     try:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                                 timeout=limit_seconds)
@@ -69,7 +65,6 @@ def run(name, deck, folder, expected, limit_seconds=120):
         raise ModelError(f"{name}: ngspice exited with {result.returncode}")
     check_log(log, name)
     rows = parse_rows(log)
-    timing.append((name, time.time() - started))
     missing = [key for key in expected if key not in rows]
     if missing:
         raise ModelError(f"{name}: no rows {', '.join(missing)}")
