@@ -6,21 +6,8 @@ IREF_27C = 10e-6
 REF_CM = 1.0
 
 
-def preamble(title, header, netlist, top=False):
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    if top:
-        lines.append(f".include {ROOT}/spice/pa_top.spice")
-    return "\n".join(lines) + "\n"
-
-
-def code_bits(name, code):
-    return [(f"v{name}{bit}", (code >> bit) & 1) for bit in range(5)]
-
-
-def alter_codes(base, gain, loop):
-    """alter lines for the code bits and LOOP_EN, a high bit at the supply held in vdd_value."""
-    pairs = code_bits("base", base) + code_bits("gain", gain) + [("vloop", loop)]
-    return [f"alter {source} dc=" + ("$&vdd_value" if bit else "0") for source, bit in pairs]
+def preamble(title, header, netlist):
+    return f"* {title}\n.include {header}\n.include {netlist}\n"
 
 
 # PATH AC AT EACH BIAS
@@ -34,6 +21,8 @@ vrefp refp 0 {ref_cm}
 vrefn refn 0 {ref_cm}
 
 * BIAS CURRENTS FROM THIS RUN'S BIAS AND DAC SIMULATION
+* The bias block and DACs take hundreds of Newton iterations an operating point when joined to the
+* path, so they are simulated apart and their currents come in here as sources.
 ibase_src vdd ibase dc IBASE
 igain_src vdd igain dc IGAIN
 iq_src vdd iq dc IQ
