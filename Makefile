@@ -2,7 +2,7 @@ BUILD ?= build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid layout plot test pytest function model crossings mismatch signoff clean
+.PHONY: all build gmid layout plot test pytest function crossings mismatch signoff clean
 
 all: build
 
@@ -32,10 +32,6 @@ pytest:
 # Whole IP on transistors at tt with loaded codes
 function: build
 	signoff sim signoff/pa.toml function --corner tt
-
-# The model bench at one corner, nominal devices
-model: build
-	signoff sim signoff/pa.toml model --corner $(CORNER) --samples 0
 
 # Each block's shortest bench at the corner crossings, outside CI, as one table
 crossings: build

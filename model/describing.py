@@ -77,10 +77,11 @@ class Table:
 
     FINE = 16
 
-    def __init__(self, u, v, values):
+    def __init__(self, u, v, values, name="table"):
+        self.name = name
         values = np.asarray(values, dtype=float)
         if values.shape != (len(v), len(u)):
-            raise ModelError(f"table of shape {values.shape}, grid {len(v)} by {len(u)}")
+            raise ModelError(f"{name} of shape {values.shape}, grid {len(v)} by {len(u)}")
         self.u = np.asarray(u, dtype=float)
         self.v = np.asarray(v, dtype=float)
         if len(self.v) < 2 or not np.all(np.diff(self.v) > 0):
@@ -93,7 +94,7 @@ class Table:
         u, v = np.broadcast_arrays(np.asarray(u, dtype=float), np.asarray(v, dtype=float))
         if (u.min() < self.u[0] - 1e-9 or u.max() > self.u[-1] + 1e-9
                 or v.min() < self.v[0] - 1e-9 or v.max() > self.v[-1] + 1e-9):
-            raise ModelError(f"point outside the table's {self.u[0]:.4g} to {self.u[-1]:.4g}"
+            raise ModelError(f"point outside the {self.name}'s {self.u[0]:.4g} to {self.u[-1]:.4g}"
                              f" by {self.v[0]:.4g} to {self.v[-1]:.4g}")
         position = (u - self.u[0]) / self.step_u
         i = np.clip(position.astype(int), 0, len(self.fine_u) - 2)

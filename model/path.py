@@ -37,7 +37,7 @@ class Detector:
     """Output difference averaged over a carrier period, against RF-gate amplitude and reference."""
 
     def __init__(self, rf_levels, references, difference, ratio, comparator_offset):
-        self.table = Table(rf_levels, references, difference)
+        self.table = Table(rf_levels, references, difference, "detector table")
         self.references = references
         self.ratio = ratio
         self.zero = float(self.table(0.0, 0.0))
@@ -147,19 +147,19 @@ class Core:
         if not 0 < first_gain < gain_currents_grid[1]:
             raise ModelError("first gain code current not between the table's first two")
         self.loop_table = Table(deltas, np.insert(gain_currents_grid, 1, first_gain),
-                                np.insert(loop, 1, first[0], axis=0))
+                                np.insert(loop, 1, first[0], axis=0), "loop table")
         self.deltas = deltas
 
         gates = grid(*grids["SENSE_SWEEP"])
         shifts = grid(*grids["SS_SWEEP"])
-        self.sense_table = Table(gates, shifts, reshape(rows["sense"][0], gates, shifts, "sense"))
+        self.sense_table = Table(gates, shifts, reshape(rows["sense"][0], gates, shifts, "sense"), "sense table")
         self.shifts = shifts
 
         drives = grid(*grids["DRIVE_SWEEP"])
         self.drains = grid(*grids["DRAIN_SWEEP"])
         gate_voltages = reshape(rows["gate"][0], drives, self.drains, "gate")[0]
         self.current = Table(gate_voltages, self.drains,
-                             reshape(rows["drain"][0], drives, self.drains, "drain"))
+                             reshape(rows["drain"][0], drives, self.drains, "drain"), "output stage table")
 
     def loop_vfb(self, shift, gain_current):
         return float(self.loop_table(shift, gain_current))
@@ -180,5 +180,5 @@ class Driver:
         swings = grid(*grids["SWING_SWEEP"])
         table = reshape(rows["drain"][0], gates, swings, "driver")
         # the load between the drains is in the table too, so the device alone is the rise above cut-off
-        self.current = Table(gates, swings, table - table[:, :1])
+        self.current = Table(gates, swings, table - table[:, :1], "driver table")
         self.limit = min(-swings[0], swings[-1])
