@@ -33,7 +33,8 @@ DRIVER_GRIDS = {"GATE_SWEEP": (0.2, 1.6, 0.05), "SWING_SWEEP": (-0.7, 0.9, 0.1)}
 def core_grids(vdd, full_scale_gain):
     return {"DELTA_SWEEP": (-0.04, 0.44, 0.06), "GAIN_SWEEP": (0.0, full_scale_gain, full_scale_gain / 4),
             "SENSE_SWEEP": (0.4, 2.4, 0.2), "SS_SWEEP": (-0.05, 0.45, 0.1),
-            "DRIVE_SWEEP": (-0.8, 1.0, 0.15), "DRAIN_SWEEP": (vdd - 1.5, vdd + 1.5, 0.5)}
+            "DRIVE_LOW_SWEEP": (-0.8, -0.4, 0.1), "DRIVE_SWEEP": (-0.35, 0.85, 0.05),
+            "DRAIN_SWEEP": (vdd - 1.5, vdd + 1.5, 0.5)}
 
 
 def amplitude_for(output_dbm):
@@ -100,7 +101,7 @@ def main():
     gain_grid = grid(*grids["GAIN_SWEEP"])
     cascode = float(ac["cascode_ratio"](base_currents[RESET_CODE]))
     rows = spice.run("core", decks.core(header, netlist, currents, cascode, gain_currents[1], grids), folder,
-                     ["loop_off", "quiescent", "loop", "loop_first", "sense", "drain", "gate"])
+                     ["loop_off", "quiescent", "loop", "loop_first", "sense", "drain_low", "gate_low", "drain", "gate"])
     core = Core(vdd, rows, grids, gain_grid, gain_currents[1])
     driver_currents = dict(currents, ibase=base_currents[RESET_CODE])
     rows = spice.run("driver", decks.driver(header, netlist, driver_currents, DRIVER_GRIDS), folder,

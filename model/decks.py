@@ -242,11 +242,18 @@ let sense_current = i(vmss)
 echo MODEL sense $&sense_current
 
 * OUTPUT DEVICE AND CASCODE, ONE SIDE, LOOP OFF
+* The stage turns on within a few hundred millivolts of its bias, so the gate steps are fine there
+* and coarse below, where the device is nearly off.
 alter vloop dc=0
 alter igain_src dc=IGAIN_VALUE
 alter rss=1e12
 alter rgsp=1e12
 alter rgsn=1e12
+dc vdrive DRIVE_LOW_SWEEP vdp DRAIN_SWEEP
+let drain_current = -i(vdp)
+let gate_voltage = v(gp)
+echo MODEL drain_low $&drain_current
+echo MODEL gate_low $&gate_voltage
 dc vdrive DRIVE_SWEEP vdp DRAIN_SWEEP
 let drain_current = -i(vdp)
 let gate_voltage = v(gp)

@@ -155,11 +155,14 @@ class Core:
         self.sense_table = Table(gates, shifts, reshape(rows["sense"][0], gates, shifts, "sense"), "sense table")
         self.shifts = shifts
 
-        drives = grid(*grids["DRIVE_SWEEP"])
         self.drains = grid(*grids["DRAIN_SWEEP"])
-        gate_voltages = reshape(rows["gate"][0], drives, self.drains, "gate")[0]
-        self.current = Table(gate_voltages, self.drains,
-                             reshape(rows["drain"][0], drives, self.drains, "drain"), "output stage table")
+        gates, currents = [], []
+        for suffix, key in (("_low", "DRIVE_LOW_SWEEP"), ("", "DRIVE_SWEEP")):
+            drives = grid(*grids[key])
+            gates.append(reshape(rows["gate" + suffix][0], drives, self.drains, "gate")[0])
+            currents.append(reshape(rows["drain" + suffix][0], drives, self.drains, "drain"))
+        self.current = Table(np.concatenate(gates), self.drains, np.concatenate(currents, axis=1),
+                             "output stage table")
 
     def loop_vfb(self, shift, gain_current):
         return float(self.loop_table(shift, gain_current))
