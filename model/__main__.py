@@ -19,7 +19,8 @@ RESET_CODE = 16
 FIRST_LEVEL = -12.0
 SMALL_LEVEL = -20.0
 TARGET_GAIN = 12.0
-AC_CODES = [0, 6, 12, 18, 24, 31]
+AC_CODES = [0, 6, 12, 18, 24, 31, RESET_CODE]
+SWING_SHIFTS = [-0.8 + 0.2 * index for index in range(10)]
 LIFT_CODES = [0, 8, 16, 24, 31]
 WHOLE_STOP = 6e-9
 WHOLE_WINDOW = 6 / CARRIER
@@ -67,17 +68,20 @@ def main():
 
     # PATH AC, LOOP OFF AT THE RESET GAIN CODE
     steps = [(f"c{code}", base_currents[code], gain_currents[RESET_CODE], 0) for code in AC_CODES]
-    rows = spice.run("path", decks.path_ac(header, netlist, currents, steps), folder,
-                     [f"{kind}_c{code}" for code in AC_CODES for kind in ("op", "ac")])
+    rows = spice.run("path", decks.path_ac(header, netlist, currents, steps, SWING_SHIFTS), folder,
+                     [f"{kind}_c{code}" for code in AC_CODES for kind in ("op", "ac")]
+                     + [f"swing_{index}" for index in range(len(SWING_SHIFTS))])
+    swing = [rows[f"swing_{index}"][0][0] for index in range(len(SWING_SHIFTS))]
     names = ["input_db", "driver_db", "interstage_db", "stage_db", "transformer_db", "gain_db",
              "sense_ratio", "cascode_ratio", "detector_ratio"]
     op_names = ["vfb_op", "gate_op", "vct_op", "sense_gate_op", "ss_op", "sr_op", "gm_op"]
-    sampled = base_currents[AC_CODES]
+    sampled = base_currents[sorted(set(AC_CODES))]
     ac = {"currents": sampled}
     for index, name in enumerate(names):
-        ac[name] = Spline(sampled, [rows[f"ac_c{code}"][0][index] for code in AC_CODES])
+        ac[name] = Spline(sampled, [rows[f"ac_c{code}"][0][index] for code in sorted(set(AC_CODES))])
     for index, name in enumerate(op_names):
-        ac[name] = Spline(sampled, [rows[f"op_c{code}"][0][index] for code in AC_CODES])
+        ac[name] = Spline(sampled, [rows[f"op_c{code}"][0][index] for code in sorted(set(AC_CODES))])
+    ac["swing"] = (np.array(SWING_SHIFTS), np.array(swing))
 
     # DETECTOR AND COMPARATOR
     rows = spice.run("detector", decks.detector(header, netlist, currents, DETECTOR_GRIDS), folder,

@@ -38,6 +38,10 @@ rsn sn rfin_n 50
 rloadp rfout_p 0 50
 rloadn rfout_n 0 50
 
+* VFB FORCE, OPEN UNTIL THE SWING STEPS
+vforce vfb_force 0 0
+rforce vfb_force vfb 1e12
+
 * SIGNAL PATH AND DETECTOR, AS INSTANCED IN PA_TOP
 xdrv vdd 0 rfin_p rfin_n drvp drvn vct ibase ireg pd pa_drv
 xint drvp drvn vct gp gn vfb pa_xfmr lpri=8.0n lsec=17.5n cpw=2.09 cpl=2.09 csw=2.09 csl=2.09
@@ -93,8 +97,22 @@ echo MODEL ac_LABEL $&input_db $&driver_db $&interstage_db $&stage_db $&transfor
 """
 
 
-def path_ac(header, netlist, currents, steps):
-    """op and AC at the carrier for each (label, base current, gain current, loop) in steps."""
+SWING_STEP = """
+let forced = op1.vfb_op + SHIFT
+alter vforce dc=$&forced
+alter rforce=1e-3
+ac lin 1 {carrier} {carrier}
+let interstage_db = db((v(gp) - v(gn))/(v(drvp) - v(drvn)))
+echo MODEL swing_LABEL $&interstage_db
+"""
+
+
+def path_ac(header, netlist, currents, steps, shifts=()):
+    """op and AC at the carrier for each (label, base current, gain current, loop) in steps.
+
+    Then, with the last step's bias, the interstage ratio with VFB forced from the first step's
+    level by each of shifts, labelled by index.
+    """
     body = PATH.format(vdd="{vdd}", ref_cm=REF_CM)
     for name in ("IBASE", "IGAIN", "IQ", "ISENSE", "IDET", "IREG"):
         body = body.replace(f" {name}\n", f" {currents[name.lower()]:.6e}\n")
@@ -103,6 +121,9 @@ def path_ac(header, netlist, currents, steps):
         control.append(PATH_STEP.replace("LABEL", label).replace("BASE_CURRENT", f"{base_current:.6e}")
                        .replace("GAIN_CURRENT", f"{gain_current:.6e}")
                        .replace("LOOP_LEVEL", "$&vdd_value" if loop else "0").format(carrier=CARRIER))
+    for index, shift in enumerate(shifts):
+        control.append(SWING_STEP.replace("LABEL", str(index)).replace("SHIFT", f"{shift:.6g}")
+                       .format(carrier=CARRIER))
     control += [".endc", ".end", ""]
     return preamble("path op and AC at the carrier for each bias", header, netlist) + body + "\n".join(control)
 

@@ -5,10 +5,10 @@ import numpy as np
 
 from measure import p1db, rf
 
-from .describing import Spline, Table, angles, average, bisect, fundamental, load_for_gain, load_line
+from .describing import Table, angles, average, bisect, interpolate, load_for_gain, load_line
 from .spice import ModelError
 
-TWO_DB = 20 * math.log10(2)
+SWING_PASSES = 3
 
 
 def grid(start, stop, step):
@@ -86,6 +86,19 @@ class Path:
     def stage(self, name, base_current):
         return float(self.ac[name](base_current))
 
+    def interstage_factor(self, amplitude, centre):
+        """Interstage ratio against its value at VFB, as the output gates swing about centre.
+
+        The AC ratio with VFB forced at each shift is averaged over the swing with weight
+        cos^2, the describing function of a bias-dependent input capacitance.
+        """
+        shifts, ratios = self.ac["swing"]
+        linear = 10 ** (ratios / 20)
+        theta = angles()
+        weight = np.cos(theta) ** 2
+        values = interpolate(shifts, linear, centre + amplitude * np.sin(theta))
+        return float(np.sum(values * weight) / np.sum(weight) / interpolate(shifts, linear, 0.0))
+
     def quiescent_vfb(self, gain_current, loop):
         if not loop:
             if abs(gain_current - self.reset_gain_current) > 1e-9:
@@ -103,10 +116,14 @@ class Path:
         primary = load_line(self.driver.current, driver_bias, 0.0, gate, driver_load, self.driver.limit)
         secondary = primary * 10 ** (self.stage("interstage_db", base_current) / 20)
 
-        vfb = self.quiescent_vfb(gain_current, loop)
-        if loop:
-            shift = self.core.sense_shift(self.stage("sense_ratio", base_current) * secondary)
-            vfb = self.core.loop_vfb(shift, gain_current)
+        # the loop's lift and the output gates' loading both follow the secondary swing
+        small = secondary
+        for _ in range(SWING_PASSES):
+            vfb = self.quiescent_vfb(gain_current, loop)
+            if loop:
+                shift = self.core.sense_shift(self.stage("sense_ratio", base_current) * secondary)
+                vfb = self.core.loop_vfb(shift, gain_current)
+            secondary = small * self.interstage_factor(secondary, vfb - self.core.vfb_off)
         limit = min(self.vdd - self.core.drains[0], self.core.drains[-1] - self.vdd)
         drain = load_line(self.core.current, vfb, self.vdd, secondary, self.output_load, limit)
         return drain * 10 ** (self.stage("transformer_db", base_current) / 20), vfb
