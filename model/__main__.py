@@ -22,6 +22,7 @@ TARGET_GAIN = 12.0
 AC_CODES = [0, 6, 12, 18, 24, 31, RESET_CODE]
 SWING_SHIFTS = [-0.8 + 0.2 * index for index in range(10)]
 LIFT_CODES = [0, 8, 16, 24, 31]
+LOW_GAIN_CODES = [1, 3, 5]
 WHOLE_STOP = 6e-9
 WHOLE_WINDOW = 6 / CARRIER
 COMPARATOR_SPAN = 0.016
@@ -32,10 +33,10 @@ DRIVER_GRIDS = {"GATE_SWEEP": (0.2, 1.6, 0.05), "SWING_SWEEP": (-0.7, 0.9, 0.1)}
 
 
 def core_grids(vdd, full_scale_gain):
-    return {"DELTA_SWEEP": (-0.04, 0.44, 0.06), "GAIN_SWEEP": (0.0, full_scale_gain, full_scale_gain / 4),
+    return {"DELTA_SWEEP": (-0.06, 0.42, 0.06), "GAIN_SWEEP": (0.0, full_scale_gain, full_scale_gain / 4),
             "SENSE_SWEEP": (0.6, 2.2, 0.2), "SS_SWEEP": (-0.05, 0.45, 0.1),
             "DRIVE_LOW_SWEEP": (-0.8, -0.4, 0.1), "DRIVE_SWEEP": (-0.35, 0.85, 0.05),
-            "DRAIN_SWEEP": (vdd - 1.5, vdd + 1.5, 0.6)}
+            "DRAIN_SWEEP": (0.05, vdd + 1.65, (vdd + 1.6) / 6)}
 
 
 def amplitude_for(output_dbm):
@@ -104,9 +105,10 @@ def main():
     grids = core_grids(vdd, gain_currents[-1])
     gain_grid = grid(*grids["GAIN_SWEEP"])
     cascode = float(ac["cascode_ratio"](base_currents[RESET_CODE]))
-    rows = spice.run("core", decks.core(header, netlist, currents, cascode, gain_currents[1], grids), folder,
-                     ["loop_off", "quiescent", "loop", "loop_first", "sense", "drain_low", "gate_low", "drain", "gate"])
-    core = Core(vdd, rows, grids, gain_grid, gain_currents[1])
+    low_gains = gain_currents[LOW_GAIN_CODES]
+    rows = spice.run("core", decks.core(header, netlist, currents, cascode, low_gains, grids), folder,
+                     ["loop_off", "quiescent", "loop", "loop_low", "sense", "drain_low", "gate_low", "drain", "gate"])
+    core = Core(vdd, rows, grids, gain_grid, low_gains)
     driver_currents = dict(currents, ibase=base_currents[RESET_CODE])
     rows = spice.run("driver", decks.driver(header, netlist, driver_currents, DRIVER_GRIDS), folder,
                      ["drain", "vct"])
@@ -143,7 +145,11 @@ def main():
     levels_cal, gains_cal, p1db_cal = path.sweep(base_current, found_gain, True)
     small = path.gain_db(-30.0, base_current, found_gain, True)
     below = gains_cal[levels_cal < p1db_cal]
-    expansion = max(0.0, float(np.max(below - small))) if below.size else 0.0
+    if not below.size:
+        raise ModelError("calibrated gain compressed at the first level of its sweep")
+    # Measured against the AC small-signal gain, so that a curve that only compresses reads a
+    # small negative figure that still moves with the sample, instead of a flat zero.
+    expansion = float(np.max(below)) - cal_gain
 
     # WHOLE PATH AT THE FOUND CODES
     spice.run("whole", decks.whole(header, netlist, base_code, gain_code, WHOLE_STOP), folder, ["whole"])

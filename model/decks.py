@@ -249,11 +249,7 @@ alter rss=1e-3
 dc vdelta DELTA_SWEEP igain_src GAIN_SWEEP
 let loop_vfb = v(vfb)
 echo MODEL loop $&loop_vfb
-alter igain_src dc=FIRST_GAIN
-dc vdelta DELTA_SWEEP
-let first_vfb = v(vfb)
-echo MODEL loop_first $&first_vfb
-
+LOW_CODES
 * SENSE PAIR, BOTH GATES FORCED
 alter igain_src dc=0
 alter rgsp=1e-3
@@ -290,12 +286,21 @@ def sweep_text(start, stop, step):
     return f"{start:.9g} {stop + 1e-3 * step:.9g} {step:.9g}"
 
 
-def core(header, netlist, currents, cascode_ratio, first_gain, grids):
+LOW_CODE = """alter igain_src dc=GAIN
+dc vdelta DELTA_SWEEP
+let low_vfb = v(vfb)
+echo MODEL loop_low $&low_vfb
+"""
+
+
+def core(header, netlist, currents, cascode_ratio, low_gains, grids):
     """DC tables of the drawn core: loop transfer, sense pair and one output side.
 
-    The loop transfer also runs at the gain DAC's first code, whose dead zone differs from none.
+    The loop transfer also runs at the gain DAC's low codes, where VFB moves fastest with the code
+    as the dead zone grows from nothing.
     """
-    body = CORE.replace("CASCODE_RATIO", f"{cascode_ratio:.6g}").replace("FIRST_GAIN", f"{first_gain:.6e}")
+    low = "".join(LOW_CODE.replace("GAIN", f"{gain:.6e}") for gain in low_gains)
+    body = CORE.replace("CASCODE_RATIO", f"{cascode_ratio:.6g}").replace("LOW_CODES", low)
     for name in ("IQ", "ISENSE", "IGAIN"):
         body = body.replace(f" {name}\n", f" {currents[name.lower()]:.6e}\n")
     body = body.replace("IGAIN_VALUE", f"{currents['igain']:.6e}")

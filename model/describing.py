@@ -69,7 +69,7 @@ def interpolate(x, y, value):
 
 
 class Table:
-    """A DC table f(u, v) on a grid: cubic in u, linear in v.
+    """A DC table f(u, v) on a grid: cubic (or linear) in u, linear in v.
 
     The cubic rows are resampled once onto a fine uniform grid, so that each look-up is
     a bilinear step instead of a spline evaluation a row.
@@ -77,7 +77,7 @@ class Table:
 
     FINE = 16
 
-    def __init__(self, u, v, values, name="table"):
+    def __init__(self, u, v, values, name="table", cubic=True):
         self.name = name
         values = np.asarray(values, dtype=float)
         if values.shape != (len(v), len(u)):
@@ -87,7 +87,10 @@ class Table:
         if len(self.v) < 2 or not np.all(np.diff(self.v) > 0):
             raise ModelError("table needs two or more rising values of its second variable")
         self.fine_u = np.linspace(self.u[0], self.u[-1], (len(self.u) - 1) * self.FINE + 1)
-        self.fine = np.array([Spline(self.u, row)(self.fine_u) for row in values])
+        if cubic:
+            self.fine = np.array([Spline(self.u, row)(self.fine_u) for row in values])
+        else:
+            self.fine = np.array([np.interp(self.fine_u, self.u, row) for row in values])
         self.step_u = self.fine_u[1] - self.fine_u[0]
 
     def __call__(self, u, v):

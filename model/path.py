@@ -153,24 +153,27 @@ class Path:
 # DRAWN CORE TABLES
 
 class Core:
-    def __init__(self, vdd, rows, grids, gain_currents_grid, first_gain):
+    def __init__(self, vdd, rows, grids, gain_currents_grid, low_gains):
         self.vdd = vdd
         self.vfb_off = rows["loop_off"][0][0]
         self.ss, self.sr, self.sense_gate, self.vfb_on = rows["quiescent"][0]
 
         deltas = grid(*grids["DELTA_SWEEP"])
         loop = reshape(rows["loop"][0], deltas, gain_currents_grid, "loop")
-        first = reshape(rows["loop_first"][0], deltas, [first_gain], "loop at the first code")
-        if not 0 < first_gain < gain_currents_grid[1]:
-            raise ModelError("first gain code current not between the table's first two")
-        self.loop_table = Table(deltas, np.insert(gain_currents_grid, 1, first_gain),
-                                np.insert(loop, 1, first[0], axis=0), "loop table")
+        if len(rows["loop_low"]) != len(low_gains):
+            raise ModelError("loop transfer missing at a low gain code")
+        low = np.array([reshape(row, deltas, [0], "loop at a low code")[0] for row in rows["loop_low"]])
+        if not (0 < low_gains[0] and low_gains[-1] < gain_currents_grid[1]):
+            raise ModelError("low gain code currents not between the table's first two")
+        self.loop_table = Table(deltas, np.concatenate(([gain_currents_grid[0]], low_gains, gain_currents_grid[1:])),
+                                np.concatenate((loop[:1], low, loop[1:])), "loop table", cubic=False)
         self.deltas = deltas
 
         gates = grid(*grids["SENSE_SWEEP"])
         shifts = grid(*grids["SS_SWEEP"])
         self.sense_table = Table(gates, shifts, reshape(rows["sense"][0], gates, shifts, "sense"), "sense table")
         self.shifts = shifts
+        self.rest = None
 
         self.drains = grid(*grids["DRAIN_SWEEP"])
         gates, currents = [], []
@@ -184,14 +187,19 @@ class Core:
     def loop_vfb(self, shift, gain_current):
         return float(self.loop_table(shift, gain_current))
 
-    def sense_shift(self, amplitude):
-        """Rise of the filtered sense node for a sense-gate amplitude: no net current is forced into it."""
-        if amplitude == 0:
-            return 0.0
-        theta = angles()
-        gates = self.sense_gate + amplitude * np.sin(theta)
+    def balance(self, amplitude):
+        """Sense node level at which no net current is forced into it, for a sense-gate amplitude."""
+        gates = self.sense_gate + amplitude * np.sin(angles())
         return bisect(lambda shift: float(average(self.sense_table(gates, shift))),
                       self.shifts[0], self.shifts[-1])
+
+    def sense_shift(self, amplitude):
+        """Rise of the filtered sense node, taken from the table's own balance with no RF."""
+        if amplitude == 0:
+            return 0.0
+        if self.rest is None:
+            self.rest = self.balance(0.0)
+        return self.balance(amplitude) - self.rest
 
 
 class Driver:
