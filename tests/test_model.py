@@ -164,3 +164,12 @@ def test_the_command_fails_without_its_environment(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_linear_table_keeps_a_knee_that_a_spline_would_ring_on():
+    u = np.linspace(-0.06, 0.42, 9)
+    v = np.array([0.0, 1.0])
+    knee = [[max(0.0, a - 0.05) * (1 + b) for a in u] for b in v]
+    table = Table(u, v, knee, cubic=False)
+    assert table(0.0, 0.5) == pytest.approx(0.0, abs=1e-12)
+    assert table(0.2, 1.0) == pytest.approx(0.3, abs=1e-9)
