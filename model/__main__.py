@@ -33,10 +33,10 @@ DRIVER_GRIDS = {"GATE_SWEEP": (0.2, 1.6, 0.05), "SWING_SWEEP": (-0.7, 0.9, 0.1)}
 
 
 def core_grids(vdd, full_scale_gain):
-    return {"DELTA_SWEEP": (-0.06, 0.42, 0.06), "GAIN_SWEEP": (0.0, full_scale_gain, full_scale_gain / 4),
+    return {"DELTA_SWEEP": (-0.08, 0.40, 0.08), "GAIN_SWEEP": (0.0, full_scale_gain, full_scale_gain / 4),
             "SENSE_SWEEP": (0.6, 2.2, 0.2), "SS_SWEEP": (-0.05, 0.45, 0.1),
             "DRIVE_LOW_SWEEP": (-0.8, -0.4, 0.1), "DRIVE_SWEEP": (-0.35, 0.85, 0.05),
-            "DRAIN_SWEEP": (0.05, vdd + 1.65, (vdd + 1.6) / 6)}
+            "DRAIN_SWEEP": (0.05, vdd + 1.65, (vdd + 1.6) / 5)}
 
 
 def amplitude_for(output_dbm):
