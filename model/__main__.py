@@ -75,13 +75,11 @@ def main():
     swing = [rows[f"swing_{index}"][0][0] for index in range(len(SWING_SHIFTS))]
     names = ["input_db", "driver_db", "interstage_db", "stage_db", "transformer_db", "gain_db",
              "sense_ratio", "cascode_ratio", "detector_ratio"]
-    op_names = ["vfb_op", "gate_op", "vct_op", "sense_gate_op", "ss_op", "sr_op", "gm_op"]
     sampled = base_currents[sorted(set(AC_CODES))]
     ac = {"currents": sampled}
     for index, name in enumerate(names):
         ac[name] = Spline(sampled, [rows[f"ac_c{code}"][0][index] for code in sorted(set(AC_CODES))])
-    for index, name in enumerate(op_names):
-        ac[name] = Spline(sampled, [rows[f"op_c{code}"][0][index] for code in sorted(set(AC_CODES))])
+    ac["gate_op"] = Spline(sampled, [rows[f"op_c{code}"][0][1] for code in sorted(set(AC_CODES))])
     ac["swing"] = (np.array(SWING_SHIFTS), np.array(swing))
 
     # DETECTOR AND COMPARATOR
@@ -113,7 +111,7 @@ def main():
     rows = spice.run("driver", decks.driver(header, netlist, driver_currents, DRIVER_GRIDS), folder,
                      ["drain", "vct"])
     driver = Driver(rows, DRIVER_GRIDS)
-    path = Path(vdd, ac, core, driver, detector, gain_currents, RESET_CODE)
+    path = Path(vdd, ac, core, driver, gain_currents[RESET_CODE])
 
     # STEP 1, LOOP OFF, -12 DBM, BASE CODE UP
     reset_gain = gain_currents[RESET_CODE]

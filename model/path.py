@@ -1,6 +1,4 @@
 """The path model: stage gains from AC, AM-AM from DC tables by describing functions."""
-import math
-
 import numpy as np
 
 from measure import p1db, rf
@@ -70,14 +68,12 @@ def comparator_offset(inputs, decisions, vdd):
 # SIGNAL PATH
 
 class Path:
-    def __init__(self, vdd, ac, core, driver, detector, gain_currents, reset_gain):
+    def __init__(self, vdd, ac, core, driver, reset_gain_current):
         self.vdd = vdd
-        self.ac = ac                        # base current -> per-stage figures, loop off at reset_gain
+        self.ac = ac                        # base current -> per-stage figures, loop off at the reset gain code
         self.core = core
         self.driver = driver
-        self.detector = detector
-        self.gain_currents = gain_currents
-        self.reset_gain_current = gain_currents[reset_gain]
+        self.reset_gain_current = reset_gain_current
 
         # output stage load from its AC gain at the loop-off bias
         stage_gain = 10 ** (self.ac["stage_db"](self.ac["currents"][-1]) / 20)
@@ -132,11 +128,13 @@ class Path:
         amplitude, _ = self.output(input_dbm, base_current, gain_current, loop)
         return rf.dbm(2 * amplitude) - input_dbm
 
-    def sweep(self, base_current, gain_current, loop, start=-30.0, step=0.5, drop=1.0):
+    def sweep(self, base_current, gain_current, loop, start=-30.0, step=0.5, drop=1.0, stop=15.0):
         """Gain against input level until it has fallen past drop, and the input P1dB."""
         levels, outputs = [], []
         level = start
         while True:
+            if level > stop:
+                raise ModelError(f"gain did not fall by {drop} dB below {stop} dBm input")
             try:
                 amplitude, _ = self.output(level, base_current, gain_current, loop)
             except ModelError as error:
