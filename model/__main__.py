@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from measure import rf
+from measure import calibration, rf
 from measure.waveform import WaveformError, column, read_wrdata
 
 from . import decks, search, spice
@@ -90,9 +90,9 @@ def main():
     difference = reshape(rows["difference"][0], levels, references, "detector")
     common = reshape(rows["common"][0], levels, references, "detector common mode")
     ratio = float(ac["detector_ratio"](base_currents[RESET_CODE]))
-    first_amplitude = amplitude_for(FIRST_LEVEL + TARGET_GAIN)
-    probe = Detector(levels, references, difference, ratio, 0.0)
-    first_reference = probe.reference_for(first_amplitude)
+    # The references are the bench's, a side: the first for 0 dBm out, the second on the law
+    # through both trip references.
+    first_reference = calibration.reference_for(FIRST_LEVEL + TARGET_GAIN) / 2
     middle = float(np.interp(first_reference, references, common[:, len(levels) // 2]))
     rows = spice.run("comparator", decks.comparator(header, netlist, middle, COMPARATOR_SPAN,
                                                     COMPARATOR_STROBES), folder, ["decision", "input"])
@@ -105,7 +105,7 @@ def main():
     cascode = float(ac["cascode_ratio"](base_currents[RESET_CODE]))
     low_gains = gain_currents[LOW_GAIN_CODES]
     rows = spice.run("core", decks.core(header, netlist, currents, cascode, low_gains, grids), folder,
-                     ["loop_off", "quiescent", "loop", "loop_low", "sense", "drain_low", "gate_low", "drain", "gate"])
+                     ["loop_off", "loop_off_zero", "quiescent", "loop", "loop_low", "sense", "drain_low", "gate_low", "drain", "gate"])
     core = Core(vdd, rows, grids, gain_grid, low_gains)
     driver_currents = dict(currents, ibase=base_currents[RESET_CODE])
     rows = spice.run("driver", decks.driver(header, netlist, driver_currents, DRIVER_GRIDS), folder,
@@ -113,11 +113,12 @@ def main():
     driver = Driver(rows, DRIVER_GRIDS)
     path = Path(vdd, ac, core, driver, gain_currents[RESET_CODE])
 
-    # STEP 1, LOOP OFF, -12 DBM, BASE CODE UP
+    # STEP 1, LOOP OFF, GAIN CODE 0, -12 DBM, BASE CODE UP
     reset_gain = gain_currents[RESET_CODE]
+    first_gain = gain_currents[0]
 
     def first_reached(code):
-        amplitude, _ = path.output(FIRST_LEVEL, base_currents[code], reset_gain, False)
+        amplitude, _ = path.output(FIRST_LEVEL, base_currents[code], first_gain, False)
         return detector.reached(amplitude, first_reference)
 
     base_code, base_failed = search.upward(first_reached)
@@ -125,7 +126,7 @@ def main():
     # STEP 2, LOOP ON, 3 DB BELOW THE UNCALIBRATED P1DB, GAIN CODE UP
     _, _, p1db_uncal = path.sweep(base_currents[RESET_CODE], reset_gain, True)
     level2 = p1db_uncal - 3.0
-    second_reference = detector.reference_for(amplitude_for(level2 + TARGET_GAIN))
+    second_reference = calibration.reference_for(level2 + TARGET_GAIN) / 2
     base_current = base_currents[base_code]
 
     def second_reached(code):
@@ -150,25 +151,30 @@ def main():
     expansion = float(np.max(below)) - cal_gain
 
     # WHOLE PATH AT THE FOUND CODES
-    spice.run("whole", decks.whole(header, netlist, base_code, gain_code, WHOLE_STOP), folder, ["whole"])
-    try:
-        vectors = read_wrdata(os.path.join(folder, "whole.dat"))
-        time_points = column(vectors, "time")
-        output = column(vectors, "v(rfout_p)") - column(vectors, "v(rfout_n)")
-        whole_gain = rf.gain_db(rf.amplitude(time_points, output, CARRIER, WHOLE_STOP - WHOLE_WINDOW,
-                                             WHOLE_STOP), SMALL_LEVEL)
-    except WaveformError as error:
-        raise ModelError(f"whole path: {error}") from None
+    # Only the nominal run is held to the model's agreement, so mismatch samples skip the whole
+    # path, whose operating point is the slowest part of a run.
+    whole_gain = None
+    if not os.environ.get("SIGNOFF_SEED"):
+        spice.run("whole", decks.whole(header, netlist, base_code, gain_code, WHOLE_STOP), folder, ["whole"])
+        try:
+            vectors = read_wrdata(os.path.join(folder, "whole.dat"))
+            time_points = column(vectors, "time")
+            output = column(vectors, "v(rfout_p)") - column(vectors, "v(rfout_n)")
+            whole_gain = rf.gain_db(rf.amplitude(time_points, output, CARRIER, WHOLE_STOP - WHOLE_WINDOW,
+                                                 WHOLE_STOP), SMALL_LEVEL)
+        except WaveformError as error:
+            raise ModelError(f"whole path: {error}") from None
 
     # FIGURES
     step_from = base_code - 1 if base_code > 0 else 1
     base_step = abs(float(ac["gain_db"](base_currents[base_code])) - float(ac["gain_db"](base_currents[step_from])))
-    flatness = (path.gain_db(FIRST_LEVEL, base_current, reset_gain, False)
-                - path.gain_db(SMALL_LEVEL, base_current, reset_gain, False))
-    show("gain_error_db", abs(cal_gain - whole_gain))
+    flatness = (path.gain_db(FIRST_LEVEL, base_current, first_gain, False)
+                - path.gain_db(SMALL_LEVEL, base_current, first_gain, False))
+    if whole_gain is not None:
+        show("gain_error_db", abs(cal_gain - whole_gain))
+        show("whole_gain_db", whole_gain)
     show("cal_gain_db", cal_gain)
     show("cal_expansion_db", expansion)
-    show("whole_gain_db", whole_gain)
     show("model_gain_db", small)
     show("base_code", base_code)
     show("gain_code", gain_code)

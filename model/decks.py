@@ -233,6 +233,11 @@ alter vloop dc=0
 op
 let vfb_off = v(vfb)
 echo MODEL loop_off $&vfb_off
+alter igain_src dc=0
+op
+let vfb_off_zero = v(vfb)
+echo MODEL loop_off_zero $&vfb_off_zero
+alter igain_src dc=IGAIN_VALUE
 alter vloop dc=$&vdd_value
 op
 let quiescent = vector(4)

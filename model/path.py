@@ -97,9 +97,11 @@ class Path:
 
     def quiescent_vfb(self, gain_current, loop):
         if not loop:
-            if abs(gain_current - self.reset_gain_current) > 1e-9:
-                raise ModelError("loop-off tables hold the reset gain code only")
-            return self.core.vfb_off
+            if abs(gain_current - self.reset_gain_current) <= 1e-9:
+                return self.core.vfb_off
+            if abs(gain_current) < 1e-7:  # code 0 leaves only leakage
+                return self.core.vfb_off_zero
+            raise ModelError("loop-off tables hold gain codes 0 and 16 only")
         return self.core.loop_vfb(0.0, gain_current)
 
     def output(self, input_dbm, base_current, gain_current, loop):
@@ -154,6 +156,7 @@ class Core:
     def __init__(self, vdd, rows, grids, gain_currents_grid, low_gains):
         self.vdd = vdd
         self.vfb_off = rows["loop_off"][0][0]
+        self.vfb_off_zero = rows["loop_off_zero"][0][0]
         self.ss, self.sr, self.sense_gate, self.vfb_on = rows["quiescent"][0]
 
         deltas = grid(*grids["DELTA_SWEEP"])

@@ -117,6 +117,8 @@ module pa_ctrl (
         if (start_edge) start_pending <= 1'b1;
 
       // SEARCH START
+      // The base search runs with the gain code at 0, where the gain search starts, because the
+      // gain DAC's current moves the no-RF bias of the output stage a little even with the loop off.
       end else if (state == IDLE) begin
         if (start_edge || start_pending) begin
           start_pending <= 1'b0;
@@ -127,6 +129,7 @@ module pa_ctrl (
           phase         <= '0;
           start_count   <= START_CYCLES;
           BASE_CODE     <= '0;
+          GAIN_CODE     <= '0;
           LOOP_EN       <= 1'b0;
           CAL_LEVEL     <= 1'b0;
           CAL_DONE      <= 1'b0;

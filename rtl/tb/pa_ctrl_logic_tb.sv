@@ -25,6 +25,7 @@ module pa_ctrl_logic_tb;
   localparam integer SETTLE_NS = 25;  // path and detector after a one-code move
   localparam integer LEAP_NS = 100;  // after a jump of the codes or a switch of level or loop
   localparam integer START_CYCLES = 12;  // extra settling before the first strobe of a step
+  localparam integer IDLE_SHIFT_MDB = -350;  // small-signal gain at gain codes above 0, loop off
   localparam integer WAKE_NS = 400;  // driver and detector, inside the 500 ns wait
   localparam integer DECISION_NS = 1;
 
@@ -80,7 +81,7 @@ module pa_ctrl_logic_tb;
 
   function automatic integer path_gain_mdb(input logic [4:0] base, input logic [4:0] gain,
                                            input logic loop, input logic level);
-    if (!level) return base_gain_mdb[base];
+    if (!level) return base_gain_mdb[base] + (gain == 5'd0 ? 0 : IDLE_SHIFT_MDB);
     return base_gain_mdb[base] + second_level_mdb[loop ? gain : 5'd0];
   endfunction
 
@@ -190,7 +191,8 @@ module pa_ctrl_logic_tb;
       change_cycle = cycle;
       if (abort_cycle != cycle && cycle != strobe_cycle + 2) begin
         check("codes move off a sample edge only at a search start",
-              start_requested && BASE_CODE == 5'd0 && !LOOP_EN && !CAL_LEVEL && !CAL_DONE);
+              start_requested && BASE_CODE == 5'd0 && GAIN_CODE == 5'd0 && !LOOP_EN && !CAL_LEVEL &&
+              !CAL_DONE);
         start_requested = 1'b0;
         step_continues = 1'b0;
       end
