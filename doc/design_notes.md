@@ -253,6 +253,15 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   bench models a jump of more than one code, or a switch of level or loop, as taking 100 ns. The
   same run then held base code 7, gain code 0 and 12.63 dB.
 
+- **Calibrated gain up to 13.28 dB at three sigma at ss_hot** (model bench, 12 samples, extracted
+  core). The gain DAC's current moves the output stage's no-RF bias even with the loop off. At gain
+  code 0 the class-AB rectifier sits at its 1 uA crossover and the output mirror adds about 6 uA at
+  VFB, while from code 16 the dead-zone sink holds the rectifier below crossover (VFB 0.7928 V
+  against 0.7873 V at tt, about 0.35 dB of gain). The base search ran at the held gain code and the
+  gain search then ended at code 0 or 1, so the small-signal gain rose after step 1. The controller
+  now clears the gain code together with LOOP_EN when a search starts, so step 1 calibrates the
+  bias that step 2 starts from, and the model does the same.
+
 We ran the whole two-step search on transistors outside CI with `make calibrate CORNER=...` (64
 steps allowed, extracted core), after both fixes:
 
