@@ -29,6 +29,7 @@ plots: plot
 	$(PYTHON) scripts/plot_wake.py $(RUN)/spec/wake/tt doc/wake_tt.png
 	$(PYTHON) scripts/plot_settle.py $(RUN)/spec/settle/tt doc/settle_tt.png
 	$(PYTHON) scripts/plot_samples.py $(RUN) trip.trip1_dbm doc/trip1_samples.png --min -0.6 --max 0.6 --unit dBm
+	$(PYTHON) scripts/plot_samples.py $(RUN) model.cal_gain_db doc/cal_gain_samples.png --min 11 --max 13 --unit dB
 
 -include rtl/rtl.mk
 

@@ -43,7 +43,7 @@ def figures(text):
 
 def run_figures(folder):
     text = ""
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         try:
             with open(os.path.join(folder, name)) as f:
                 text += f.read() + "\n"

@@ -1,13 +1,49 @@
 # rudder-bias datasheet
 
-A 2.44 GHz differential PA driver with adaptive feedback bias and start-up calibration, in SKY130,
-1.8 V. All figures are from the whole sign-off run that `.ci/run` made on a fresh clone of commit
-53329fa (2026-12-22). In every bench of `signoff/pa.toml` the core (pa_core) is its Magic extraction
-from the drawn layout, and the other blocks are schematics with estimated wire loads. The trip bench
-runs the detector and comparator schematics alone. No figure is from the model, which is not built
-yet.
+rudder-bias is a 2.44 GHz differential PA driver for the 802.11n radio of an SoC in SKY130. It runs
+from 1.62 to 1.98 V, drives 100 ohm differential, and holds off compression with adaptive feedback
+bias: nfet_01v8_lvt sense devices rectify the output stage's gate swing and lift its gate bias as the
+drive grows. An envelope detector and a StrongARM comparator tell the controller when the output has
+reached a reference, and the controller sets the driver's bias (base code) and the loop's strength
+(gain code) through two 5-bit current DACs at start-up. The codes are held through power-down.
 
-## Conditions
+Every figure below names its source. "Extracted core" means a whole-IP bench in which pa_core is
+its Magic extraction from the drawn layout and the other blocks are schematics with estimated wire
+loads. "Schematic" means a block bench on schematics. "Model" means the Python model of `model/`,
+whose parameters come from block simulations of the same netlists at the same corner and sample.
+Unless a row says otherwise, the figures are from the whole sign-off run that `.ci/run` made on a
+fresh clone of commit RUNCOMMIT (RUNDATE).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VDDPA | supply | output transformer centre tap, tied to VDD on chip |
+| RFIN_P, RFIN_N | input | RF input, 100 ohm differential, AC-coupled inside |
+| RFOUT_P, RFOUT_N | output | RF output into 100 ohm differential |
+| IREF | input | PTAT bias current, 10 uA at 27 C, sunk by the IP |
+| REFP, REFN | input | detector reference, DC, about 1.0 V common mode |
+| PD | input | power-down, active high |
+| BASE0..4, GAIN0..4, LOOP_EN | input | codes in force, from the controller |
+| CMP_CLK | input | comparator strobe, from the controller |
+| CMP, CMPB | output | comparator decision, to the controller |
+
+The controller (`rtl/pa_ctrl.sv`, 100 MHz) has these ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK, RST_N | input | clock and asynchronous reset, active low |
+| PD | input | power-down; aborts a search and restores the codes from before it |
+| CAL_START | input | starts the two-step search, remembered during the 500 ns wake wait |
+| LOAD, BASE_IN[4:0], GAIN_IN[4:0], LOOP_IN | input | direct load of the codes; aborts a search |
+| CMP | input | comparator decision |
+| BASE_CODE[4:0], GAIN_CODE[4:0], LOOP_EN | output | codes in force; reset to 16, 16 and on |
+| CMP_CLK | output | comparator strobe, held low while PD is high |
+| CAL_LEVEL | output | asks the bench or system for the second input level and reference |
+| CAL_DONE, CAL_FAIL | output | search finished; a step passed code 31 |
+
+## Operating conditions
 
 | Corner | Process | VDD | Temperature | Resistors and MIM |
 |---|---|---|---|---|
@@ -17,84 +53,54 @@ yet.
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_cold | ff | 1.98 V | -20 C | low |
 
-Rows use base code 31 and gain code 16 with the loop on, a 100 ohm differential source referenced to
-ground, a 100 ohm differential load, and IREF of 10 uA at 27 C (PTAT), unless stated. The
-compression_hot row runs ff_cold at 85 C and 1.62 V.
+Rows use base code 31 and gain code 16 with the loop on, a 100 ohm differential source referenced
+to ground, a 100 ohm differential load, and IREF of 10 uA at 27 C (PTAT), unless the row says
+otherwise. The compression_hot row runs ff_cold at 85 C and 1.62 V. Mismatch rows use fixed seeds
+(30 samples for the block benches, 12 for the model).
+
+## Calibration
+
+The search runs at 100 MHz, five cycles a step (three to settle, a strobe and a sample), with 12 more
+settling cycles before the first strobe of each level.
+
+1. Loop off and gain code 0, -12 dBm in, reference 0.298 V (0 dBm out): the base code steps up
+   from 0 until the comparator says the output has reached the reference.
+2. Loop on, an input 3 dB below the input P1dB of the uncalibrated circuit (codes 16 and 16, loop
+   on), and the reference for 12 dB of gain at that input: the gain code steps up from 0 until the
+   output reaches it.
+3. CAL_DONE rises two cycles after the last sample. A step that passes code 31 holds 31 and raises
+   CAL_FAIL.
+
+The second reference lies on the line through the two trip references in log terms (0.298 V for 0
+dBm and 0.900 V for 10 dBm out), which the trip rows hold to 0.6 dB at every corner with three-sigma
+offsets.
+
+CALIBRATION
 
 ## Results by corner
 
-The table is written by `scripts/corner_table.py` from the run's `spec/values.csv`, with the row
-names of `signoff/pa.toml`. A mismatch row gives its mean less and plus three sigma over 30 samples.
-Negative compression is gain expansion.
+RESULTS
 
-| Row | tt | ss_cold | ss_cold_lowrc | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| gain | 13.56 | 13.94 | 13.23 | 14.93 | 13.93 |
-| compression | -0.9216 | -1.223 | -0.9601 | 0.1392 | 0.09225 |
-| p1db | 12.89 |  |  |  |  |
-| p1db_extension | 1.102 |  |  |  |  |
-| pae | 25.3 |  |  |  |  |
-| supply_current | 10.552 |  |  |  |  |
-| stress | 1.8003 | 1.6203 | 1.6203 | 1.6364 | 1.9802 |
-| stability | 1.005 | 1.004 | 1.006 | 1.004 | 1.006 |
-| loop_settling | 14.88 | 19.8 | 15.7 | 17.34 | 12.83 |
-| wakeup | 72.97 | 102.4 | 90.52 | 69.38 | 75.87 |
-| function | 1 | 1 | 1 | 1 | 1 |
-| calibration | 12.57 |  |  |  |  |
-| stability_common | 1.21 | 1.21 | 1.21 | 1.21 | 1.21 |
-| loop_overshoot | 1.111 | 0.005976 | 0.1229 | 0.4253 | 2 |
-| stress_top |  |  |  |  | 1.9803 |
-| full_scale_gain | 13.56 | 13.94 | 13.23 | 14.93 | 13.93 |
-| calibration_range | 16 | 13 | 18 | 5 | 15 |
-| calibration_step | 0.1335 | 0.1484 | 0.118 | 0.2133 | 0.1582 |
-| base_monotonic | 0.07269 | 0.07189 | 0.0712 | 0.05365 | 0.08733 |
-| compression_hot |  |  |  |  | 0.4024 |
-| trip_first | -0.06779 to 0.3165 | 0.04764 to 0.3802 |  | -0.2254 to 0.2699 | 0.06091 to 0.4098 |
-| trip_second | 9.84 to 9.968 | 9.774 to 9.915 |  | 10.17 to 10.34 | 9.794 to 9.923 |
-| comparator_offset | -5.019 to 4.696 | -3.994 to 4.398 |  | -3.86 to 4.204 | -5.306 to 5.269 |
-| detector_slope | 50.47 to 51.74 | 61.87 to 65.32 |  | 42.38 to 46.02 | 48.74 to 51.9 |
-| loop_vfb_step | -0.2097 to 0.3174 | -0.1079 to 0.1266 | -0.09906 to 0.1162 | -0.1129 to 0.1641 | -0.36 to 0.567 |
-| loop_iq_step | -0.2509 to 0.3786 | -0.1555 to 0.1823 | -0.1426 to 0.1671 | -0.121 to 0.1755 | -0.5313 to 0.8322 |
-| loop_gain_step | -0.01366 to 0.02052 | -0.008848 to 0.01036 | -0.008541 to 0.009997 | -0.006439 to 0.009294 | -0.02595 to 0.04031 |
-| replica_ratio | -13.41 to 37.93 | -28.23 to 27.62 | -27.21 to 27.06 | -20.4 to 22.74 | 14.25 to 93.77 |
-| base_step_min | 0.06996 to 0.1912 |  | 0.04711 to 0.1882 |  | 0.08902 to 0.2131 |
-| base_step_max | 0.0769 to 0.2456 |  | 0.03681 to 0.2531 |  | 0.08731 to 0.287 |
+## Controller
 
-calibration_range is the first base code at 12 dB, and calibration_step the step into it.
+CONTROLLER
 
-| Row at tt | Limit | Figure |
-|---|---|---|
-| Output P1dB, loop on (dBm) | >= 6 | 12.89 |
-| Output P1dB, loop off, equal quiescent current (dBm) | | 11.78 |
-| P1dB above loop off (dB) | >= 2 | 1.10 (open) |
-| PAE at P1dB (%, stretch) | >= 20 | 25.3 |
-| Supply current at -20 dBm, codes 16 and 16 (mA) | <= 13 | 10.55 |
-| Supply current at -20 dBm, loop on and off, codes 31 and 16 (mA) | | 11.46 and 11.43 |
-| Gain after the two-step calibration (dB) | 11 to 13 | 12.57 |
-| Codes found by the calibration (base, gain) | | 18, 0 |
-| Search steps to CAL_DONE | <= 40 | 20 |
+## Plots
 
-| Drawn core (`signoff/pa_core.toml`) | Limit | Figure |
-|---|---|---|
-| DRC, KLayout and Magic | no error | passed |
-| LVS | match | passed |
-| Output pair over IQ, tt / ss_cold / ff_cold | 22.5 to 27.5 | 27.3 / 24.1 / 37.3 (open) |
-| Planted layout fault (one sense half on the wrong side) | caught | caught by LVS |
+![Gain against output power, loop on and off, tt](p1db_tt.png)
 
-## Calibration set-up
+![Calibrated gain over the mismatch samples](cal_gain_samples.png)
 
-The calibrate bench applies -12 dBm with a reference for 0 dBm output during the base search, then
--2.45 dBm with a reference for 9.55 dBm output during the gain search. -2.45 dBm is 3 dB below the
-input P1dB at the reset codes with the loop on at tt (+0.55 dBm, from the p1db bench at base code 16
-on the schematic core before the layout). The references are REFP - REFN = 0.298 V and 0.858 V about
-1.0 V, from the detector block bench at tt. After CAL_DONE the bench drops the input to -20 dBm and
-measures the gain. In this run the gain search stopped at code 0, so the second reference was already
-reached with no loop action; the second level is set from the typical circuit only, and setting it
-from the circuit at hand comes with the model.
+![Wake-up of the output stage, tt](wake_tt.png)
 
-## Not yet characterised
+![Loop settling, VFB raw and averaged over each carrier period, tt](settle_tt.png)
 
-The model (calibrated gain and expansion over corners and mismatch), the controller's self-checking
-bench, reset test and flow are not built yet. The loop-on gain expands by about 1.1 dB near 9.5 dBm
-output at gain code 16 (p1db bench, tt), which bears on the model's expansion row. The corner
-crossings outside CI are recorded in `doc/design_notes.md`.
+![The drawn core, pa_core](pa_core_layout.png)
+
+The plots are made by `make plots RUN=build/signoff/pa` from the named run's files
+(`scripts/plot_p1db.py`, `scripts/plot_samples.py`, `scripts/plot_wake.py`, `scripts/plot_settle.py`
+and `scripts/plot_layout.py`), and each title names its source folder.
+
+## Open items
+
+OPEN
