@@ -24,17 +24,19 @@ outside CI. Where a case is still open, the row says so and the case stands in `
      - blocks calibration
      - The base DAC trims the driver. The output stage runs at a fixed bias from IREF whose gain at
        0 dBm output is within 0.2 dB of its small-signal gain.
-     - ``calibrate`` bench at tt (row calibration). The model's print of the gain at -12 dBm less the
-       gain at -20 dBm at the found code comes with the model (pending).
+     - ``calibrate`` bench at tt (row calibration). The model prints the gain at -12 dBm less the
+       gain at -20 dBm at the found code at every corner (``flatness_db``, -0.08 to -0.31 dB
+       nominal), which is the open case ``case_gain_flatness`` at ss_hot and ff_cold.
    * - R2
      - A linear 0.8 to 8 mA base DAC stepped 0.42 to 0.75 dB near 12 dB, and the controller sampled the
        comparator on the edge that moved the code. The error sum reached 1.03 to 1.36 dB.
      - blocks cal_gain
      - Offset-binary base DAC spanning about 2.4:1 from a PTAT IREF, step 0.3 dB or less near 12 dB,
        a full step in the error budget, and a five-cycle search step (settle 3, strobe, sample).
-     - Directed controller bench (``make rtl-test``) checks the five-cycle step and that the held
-       code is the first one that reaches the reference. The step size at the found code comes with
-       the model (pending).
+     - Logic bench (row ``logic_bench``) checks the five-cycle step and that the held code is the
+       first one at or above the reference, over made-up tables with offsets of both signs. The
+       model prints the step into the found code at every corner (``base_step_db``, 0.10 to 0.25 dB
+       nominal) and carries it into ``cal_gain``.
    * - R3
      - A resistor from VDD set the driver's centre tap. At ss_cold it fell near 0.38 V and put the
        driver in triode, and with a 1:2 interstage the output device saw up to 5 V across gate and
@@ -59,15 +61,18 @@ outside CI. Where a case is still open, the row says so and the case stands in `
      - blocks cal_expansion
      - Sense pairs on a fixed bias, and a transconductor with IGAIN as its tail turns their
        difference into lift, so strength is proportional to the code.
-     - ``p1db`` bench at tt (row p1db_extension). The model's print of lift against code comes with
-       the model (pending).
+     - ``p1db`` bench at tt (row p1db_extension). The model prints the lift at the second level
+       against the gain code (tt: 32, 54, 66 and 70 mV at codes 8, 16, 24 and 31). At ss_hot the lift
+       falls with the code, which is the open case ``case_model_second_step``.
    * - R6
      - With no RF the mirrored difference of sense and reference pairs is pure mismatch, enough to
        move the quiescent current and the gain by 0.6 to 2.5 dB when the loop turns on.
      - blocks cal_gain at 3 sigma
      - A one-way mirror after a dead-zone current of at least three sigma of the mismatch.
-     - ``p1db`` bench prints quiescent current with the loop on and off. Mismatch samples of the
-       sense pairs come with the model (pending).
+     - ``p1db`` bench prints quiescent current with the loop on and off. Mismatch rows
+       ``loop_vfb_step``, ``loop_iq_step`` and ``loop_gain_step`` at every corner. The model's
+       samples carry the sense pairs' mismatch through its loop table into ``cal_gain`` and
+       ``cal_expansion``.
    * - R7
      - The mirror that carried only the difference current had no standing current, so its falling
        edge slewed in weak inversion and took 13 to 40 ns at ss_hot.
@@ -99,8 +104,9 @@ outside CI. Where a case is still open, the row says so and the case stands in `
      - may block gain
      - Corner terms in the gain budget, detuning loss 0.5 dB or less, MIM only a modest share of
        each tank.
-     - ``gain`` bench at ss_hot and ff_cold. The model's per-stage AC gain comes with the model
-       (pending).
+     - ``gain`` bench at ss_hot and ff_cold. The model's small-signal gain comes from an AC run of
+       each stage and is held to the whole path with the extracted core (row ``model_gain``, 0.07 to
+       0.15 dB).
    * - R11
      - A whole two-step search takes up to 64 steps, about 30 minutes of transient.
      - CI over time
@@ -118,7 +124,8 @@ outside CI. Where a case is still open, the row says so and the case stands in `
        units. The model must carry the driver's and the output stage's AM-AM at the found code.
      - ``gain`` bench at the 12 dB code of each corner, at -12 and -20 dBm: driver and output stage
        together change gain by 0.10 to 0.33 dB, mostly in the output stage, so the case is still open
-       and stands in ``signoff/pending``. The model's term comes with the model.
+       and stands in ``signoff/pending``. The model carries the driver's and the output stage's
+       AM-AM from DC tables by describing functions (``flatness_db`` at every corner).
    * - S2
      - PD falls and CAL_START follows a cycle later. The search strobes while the path is still
        waking, reads "not reached" and steps the base code about 2 dB high, then holds it.
@@ -194,5 +201,6 @@ outside CI. Where a case is still open, the row says so and the case stands in `
        the second level 3 dB below its input P1dB, with the reference for 12 dB of gain there. The
        controller waits 12 more cycles before the first strobe of each level.
      - ``calibrate`` bench at tt (row calibration) and ``make calibrate`` at ss_hot and
-       ss_cold_lowrc, recorded in the design notes (12.63 and 12.55 dB). Logic bench with a path
-       model that takes 100 ns to follow a jump of codes or level.
+       ss_cold_lowrc, recorded in the design notes (12.01 and 12.34 dB). The model sets its second
+       level the same way at every corner and sample. Logic bench with a path model that takes
+       100 ns to follow a jump of codes or level.

@@ -32,11 +32,12 @@ RFIN_P/N --> pa_drv ===> interstage ===> pa_core: output pair + cascodes ===> ou
 ## Results
 
 Every figure below comes from the whole sign-off run that `.ci/run` made on a fresh clone of commit
-53329fa (2026-12-22, `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml`). In every
-bench of `pa.toml` the core (pa_core) is its Magic extraction from the drawn layout and the other
-blocks are schematics with estimated wire loads; the table calls that "extracted core". The trip
-bench runs the detector and comparator alone, on their schematics. The model is not built yet, so no
-figure comes from the model. `doc/datasheet.md` has every corner.
+cf806a7 (2026-12-22, `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml`, 27.5
+minutes on 8 cores). The Source column says where each figure comes from. "Extracted core" is a
+whole-IP bench in which pa_core is its Magic extraction from the drawn layout and the other blocks
+are schematics with estimated wire loads. "Schematic" is the detector and comparator alone.
+"Model" is the Python model in `model/`, which simulates the same netlists block by block at each
+corner and mismatch sample. `doc/datasheet.md` has every row at every corner.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -51,9 +52,13 @@ figure comes from the model. `doc/datasheet.md` has every corner.
 | Loop settling, worst edge | <= 20 ns | 19.8 ns | ss_cold | extracted core | met |
 | Wake-up to 2% | <= 500 ns | 102 ns | ss_cold | extracted core | met |
 | Whole IP with loaded codes | 1 | 1 | all five | extracted core | met |
-| Gain after calibration | 11 to 13 dB | 12.57 dB | tt | extracted core | met |
-| Model gain against the extracted core, calibrated gain and expansion | | | | model | not built |
-| Controller bench, reset test and flow | | | | | not built |
+| Gain after the two-step search on transistors | 11 to 13 dB | 12.35 dB | tt | extracted core | met |
+| Model gain against the whole path | <= 0.5 dB | 0.15 dB | ss_hot | model and extracted core | met |
+| Calibrated gain, 3 sigma of 12 samples | 11 to 13 dB | 11.80 to 12.99 dB | ss_hot, ff_cold | model | met |
+| Calibrated expansion, 3 sigma of 12 samples | <= 1 dB | 1.38 dB | ss_cold | model | open |
+| Controller's self-checking bench | 0 failures | 0 of 101,720 checks | | RTL, Icarus | met |
+| Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
+| Stock flow: violations, setup and hold slack | 0, >= 0, >= 0 | 0, 3.65 ns, 0.153 ns | slow, fast | OpenROAD, sky130hd | met |
 
 Project rows of the same run:
 
@@ -74,13 +79,17 @@ Project rows of the same run:
 | Base step about the 12 dB code, 3 sigma | 0 to 0.3 dB | 0.047 to 0.287 dB | ss_cold_lowrc, ff_cold | extracted core | met |
 | Core alone: output pair over IQ (`pa_core.toml`) | 22.5 to 27.5 | 37.3 | ff_cold | extracted core | open |
 
-The drawn core passes DRC (KLayout and Magic), LVS and extraction, and its layout fault is caught.
-Everything that is open stands in `signoff/pending` with its reason, and `doc/design_notes.md`
-records the attempts. The two stress rows miss by 0.2 to 0.3 mV on devices that sit across the
-1.98 V rails at ff_cold, where carrier ripple on the PD net and on precharged nodes lifts them just
-past the rail. The RF-path devices stay at 1.88 V or less at +3 dBm input. The P1dB
-extension is met with the schematic core and lost with the drawn one, whose gate wiring lifts the
-loop-off P1dB.
+The drawn core passes DRC (KLayout and Magic), LVS and extraction, and all four planted faults are
+caught: the layout's sense half on the wrong side (LVS), the output transformer's secondary taps
+swapped (gain row), the comparator sampled on the strobe cycle (logic bench) and the detector's
+reference pair drawn shorter than its RF pair (the model's calibrated gain). Everything that is open
+stands in `signoff/pending` with its reason, and `doc/design_notes.md` records the attempts. The
+two stress rows miss by 0.2 to 0.3 mV on devices that sit across the 1.98 V rails at ff_cold. The
+P1dB extension is met with the schematic core and lost with the drawn one, whose gate wiring lifts
+the loop-off P1dB. The model agrees with the transistors on small-signal gain and on the base code
+that calibration finds, but its second step raises the gain code well past where the transistors
+stop, which gives the expansion it reports. signoff's row lines say "on the schematic" for every
+bench, although pa_core is simulated from its extraction in each of them.
 
 ![The drawn core, pa_core](doc/pa_core_layout.png)
 
@@ -92,23 +101,32 @@ writes. The core is 139 x 129 um.
 The gain plot is made by `scripts/plot_p1db.py` from the p1db bench's files of the same run (tt,
 extracted core).
 
+![Calibrated gain over the mismatch samples](doc/cal_gain_samples.png)
+
+The calibrated gain of the model over its 12 mismatch samples at each corner, made by
+`scripts/plot_samples.py` from the same run (`make plots RUN=build/signoff/pa`).
+
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with XSPICE d_cosim and its Icarus shim
 (`ivlng.vpi`), Icarus Verilog, Yosys, Magic and Netgen with the SKY130 PDK (sky130A under
-`$PDK_ROOT`), KLayout, Python 3 with NumPy, pytest, gdstk and matplotlib, and `signoff`, the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+`$PDK_ROOT`), KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy,
+pytest, gdstk and matplotlib, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that every failure is on the open list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make build` | gm/ID tables, the controller image for d_cosim and the drawn core (`build/layout/pa_core.gds`) |
-| `make test` | pytest tests of the measurement library and the controller's directed Icarus bench |
+| `make test` | pytest tests of the measurement library, the model and the plots, and the controller's directed Icarus bench |
+| `make logic`, `make reset` | the controller's self-checking bench and its reset test in Icarus |
+| `make flow` | the kit's stock OpenROAD flow on the controller (sky130hd, 100 MHz, slow and fast corners, 5% derate) |
+| `signoff sim signoff/pa.toml model --corner ss_hot` | the model at one corner, with its 12 mismatch samples |
+| `make calibrate CORNER=ss_hot` | the two-step search on transistors at one corner, outside CI, with room for 64 steps |
 | `make function` | the whole IP on transistors at tt with the controller holding loaded codes |
 | `signoff sim signoff/pa.toml gain --corner ss_cold` | any bench at any corner, on the extracted core |
 | `make mismatch CORNER=ff_cold` | the mismatch rows, 30 samples at one corner |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (`build/crossings.md`) |
-| `make plot` | the layout plot `doc/pa_core_layout.png` from the built GDS |
+| `make plots RUN=build/signoff/pa` | the datasheet's plots from a whole run's files |
 | `signoff run signoff/pa_core.toml` | the drawn core alone: DRC, LVS, extraction, its row and its layout fault |
 
 CI (`.ci/run`) installs the Python packages, builds everything from source, runs `make test`, then
@@ -140,7 +158,9 @@ and CMP_CLK as outputs.
 | spice/ | one subcircuit a block, and the top `pa_top` |
 | rtl/ | the controller, its directed Icarus bench and the make fragment that builds both |
 | benches/ | plain ngspice decks, one a row, with shared stimulus in `benches/include/`; block design benches in `benches/blocks/` |
-| measure/ | the measurement library that the benches' post steps call (DFT gain, stepped P1dB, carrier-averaged settling, mu, device stress) |
+| measure/ | the measurement library that the benches' post steps call (DFT gain, stepped P1dB, carrier-averaged settling, mu, device stress, the calibration level, the flow's reports) |
+| model/ | the Python model of gain, AM-AM, detector and offsets, and the controller's search on it |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for the controller |
 | layout/ | the gdstk script that draws pa_core from Magic's kit devices |
 | scripts/ | gm/ID tables of the kit, a sizing look-up, the corner crossings, and the plots and tables of the documents |
 | signoff/ | the sign-off configurations (`pa.toml` for the IP, `pa_core.toml` for the drawn core), the locked limits and the open list |

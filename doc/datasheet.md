@@ -12,7 +12,7 @@ its Magic extraction from the drawn layout and the other blocks are schematics w
 loads. "Schematic" means a block bench on schematics. "Model" means the Python model of `model/`,
 whose parameters come from block simulations of the same netlists at the same corner and sample.
 Unless a row says otherwise, the figures are from the whole sign-off run that `.ci/run` made on a
-fresh clone of commit RUNCOMMIT (RUNDATE).
+fresh clone of commit cf806a7 (2026-12-22, 27.5 minutes on 8 cores).
 
 ## Ports
 
@@ -75,15 +75,109 @@ The second reference lies on the line through the two trip references in log ter
 dBm and 0.900 V for 10 dBm out), which the trip rows hold to 0.6 dB at every corner with three-sigma
 offsets.
 
-CALIBRATION
+On transistors (row calibration, calibrate bench at tt, extracted core) the search found base code 16
+and gain code 0 in 18 steps and left 12.35 dB of small-signal gain. Its level sweep put the input
+P1dB of the uncalibrated circuit at 2.03 dBm, so the second level was -0.97 dBm with a reference of
+1.009 V. Outside CI (`make calibrate`, recorded in `doc/design_notes.md`) the same search gave
+12.01 dB at ss_hot (codes 5 and 5) and 12.34 dB at ss_cold_lowrc (codes 19 and 0).
+
+The model (bench `model`) runs the same search on block tables of each corner and mismatch
+sample. Its nominal runs:
+
+| Corner | Codes found (base, gain) | Gain after calibration | Expansion | Step into the base code | -12 dBm less -20 dBm | Uncalibrated input P1dB | Against the whole path |
+|---|---|---|---|---|---|---|---|
+| tt | 15, 21 | 12.04 dB | 0.85 dB | 0.14 dB | -0.15 dB | 1.55 dBm | 0.07 dB |
+| ss_cold | 14, 8 | 12.36 dB | 0.53 dB | 0.14 dB | -0.08 dB | -1.34 dBm | 0.11 dB |
+| ss_cold_lowrc | 21, 11 | 12.48 dB | 0.48 dB | 0.10 dB | -0.10 dB | -0.33 dBm | 0.10 dB |
+| ss_hot | 4, 31 (CAL_FAIL) | 12.08 dB | -0.04 dB | 0.25 dB | -0.28 dB | -4.99 dBm | 0.15 dB |
+| ff_cold | 18, 23 | 12.59 dB | -0.01 dB | 0.14 dB | -0.31 dB | 2.75 dBm | 0.07 dB |
+
+Over 12 mismatch samples (detector, comparator and sense-pair offsets before trim), the calibrated
+gain spans, as mean less and plus three sigma, 11.83 to 12.50 dB at tt, 11.94 to 12.76 dB at
+ss_cold, 11.80 to 12.56 dB at ss_hot and 12.23 to 12.99 dB at ff_cold, inside 11 to 13 dB. The
+expansion reaches 1.33 dB at tt and 1.38 dB at ss_cold against 1 dB (open). The model's search
+raised CAL_FAIL in 2 of 12 samples at tt, 1 at ss_cold, 12 at ss_hot and 4 at ff_cold.
+
+The model's base codes land within two codes of the transistors' and its calibrated gain within
+0.3 dB, but its second step does not agree with them. It reads about 0.4 dB more compression at the
+second level than a whole-path transient does, so it raises the gain code well past the code 0 that
+the transistors stop at, and at ss_hot the loop's lift at that level is too small to help. The
+expansion row and that disagreement are open (`signoff/pending`). A model run takes 25 to 30 s
+nominal and 19 to 49 s a sample in the CI run.
 
 ## Results by corner
 
-RESULTS
+The table is written by `scripts/corner_table.py` from the run's `spec/values.csv`, with the row
+names of `signoff/pa.toml` and `signoff/pa.limits.toml`. A mismatch row gives its mean less and plus
+three sigma. Negative compression is gain expansion. The limits are in `signoff/pa.limits.toml` and
+in the README's table.
+
+| Row | Unit | Source | tt | ss_cold | ss_cold_lowrc | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| gain | dB | extracted core | 13.56 | 13.94 | 13.23 | 14.93 | 13.93 |
+| compression | dB | extracted core | -0.9216 | -1.223 | -0.9601 | 0.1392 | 0.09225 |
+| p1db | dBm | extracted core | 12.89 |  |  |  |  |
+| p1db_extension | dB | extracted core | 1.102 |  |  |  |  |
+| pae | % | extracted core | 25.3 |  |  |  |  |
+| supply_current | mA | extracted core | 10.552 |  |  |  |  |
+| stress | V | extracted core | 1.8003 | 1.6203 | 1.6203 | 1.6364 | 1.9802 |
+| stability |  | extracted core | 1.005 | 1.004 | 1.006 | 1.004 | 1.006 |
+| loop_settling | ns | extracted core | 14.88 | 19.8 | 15.7 | 17.34 | 12.83 |
+| wakeup | ns | extracted core | 72.97 | 102.4 | 90.52 | 69.38 | 75.87 |
+| function |  | extracted core | 1 | 1 | 1 | 1 | 1 |
+| calibration | dB | extracted core | 12.35 |  |  |  |  |
+| model_gain | dB | model | 0.074 | 0.1058 | 0.0995 | 0.1477 | 0.0713 |
+| cal_gain | dB | model | 11.83 to 12.5 | 11.94 to 12.76 |  | 11.8 to 12.56 | 12.23 to 12.99 |
+| cal_expansion | dB | model | -0.08897 to 1.329 | -0.342 to 1.384 |  | -0.102 to 0.02167 | -0.1956 to 0.3026 |
+| logic_bench |  | RTL (Icarus) | 0 |  |  |  |  |
+| logic_reset |  | RTL (Icarus) | 0 |  |  |  |  |
+| flow_violations |  | stock flow | 0 |  |  |  |  |
+| flow_setup | ns | stock flow | 3.651 |  |  |  |  |
+| flow_hold | ns | stock flow | 0.1529 |  |  |  |  |
+| stability_common |  | extracted core | 1.21 | 1.21 | 1.21 | 1.21 | 1.21 |
+| loop_overshoot | % | extracted core | 1.111 | 0.005976 | 0.1229 | 0.4253 | 2 |
+| stress_top | V | extracted core |  |  |  |  | 1.9803 |
+| full_scale_gain | dB | extracted core | 13.56 | 13.94 | 13.23 | 14.93 | 13.93 |
+| calibration_range |  | extracted core | 16 | 13 | 18 | 5 | 15 |
+| calibration_step | dB | extracted core | 0.1335 | 0.1484 | 0.1179 | 0.2132 | 0.1582 |
+| base_monotonic | dB | extracted core | 0.07268 | 0.07185 | 0.07118 | 0.05363 | 0.08733 |
+| compression_hot | dB | extracted core |  |  |  |  | 0.4024 |
+| trip_first | dBm | schematic | -0.06779 to 0.3165 | 0.04764 to 0.3802 |  | -0.2254 to 0.2699 | 0.06091 to 0.4098 |
+| trip_second | dBm | schematic | 9.84 to 9.968 | 9.774 to 9.915 |  | 10.17 to 10.34 | 9.794 to 9.923 |
+| comparator_offset | mV | schematic | -5.019 to 4.696 | -3.994 to 4.398 |  | -3.86 to 4.204 | -5.306 to 5.269 |
+| detector_slope | mV/dB | schematic | 50.47 to 51.74 | 61.87 to 65.32 |  | 42.38 to 46.02 | 48.74 to 51.9 |
+| loop_vfb_step | mV | extracted core | -0.2097 to 0.3174 | -0.1079 to 0.1266 | -0.09906 to 0.1162 | -0.1129 to 0.1641 | -0.36 to 0.567 |
+| loop_iq_step | % | extracted core | -0.2509 to 0.3786 | -0.1555 to 0.1823 | -0.1426 to 0.1671 | -0.121 to 0.1755 | -0.5313 to 0.8322 |
+| loop_gain_step | dB | extracted core | -0.01366 to 0.02052 | -0.008848 to 0.01036 | -0.008541 to 0.009997 | -0.006439 to 0.009294 | -0.02595 to 0.04031 |
+| replica_ratio | % | extracted core | -13.41 to 37.93 | -28.23 to 27.62 | -27.21 to 27.06 | -20.4 to 22.74 | 14.25 to 93.77 |
+| base_step_min | dB | extracted core | 0.06996 to 0.1912 |  | 0.04711 to 0.1882 |  | 0.08902 to 0.2131 |
+| base_step_max | dB | extracted core | 0.0769 to 0.2456 |  | 0.03681 to 0.2531 |  | 0.08731 to 0.287 |
+
+calibration_range is the first base code at 12 dB on the code sweep, and calibration_step the step
+into it. At tt the p1db bench also gives 11.78 dBm of output P1dB with the loop off at equal
+quiescent current (11.46 and 11.43 mA).
+
+| Drawn core (`signoff/pa_core.toml`, same run) | Limit | Figure |
+|---|---|---|
+| DRC, KLayout and Magic | no error | passed |
+| LVS | match | passed |
+| Output pair over IQ, tt / ss_cold / ff_cold | 22.5 to 27.5 | 27.3 / 24.1 / 37.3 (open) |
+| Planted layout fault (one sense half on the wrong side) | caught | caught by LVS |
 
 ## Controller
 
-CONTROLLER
+| Check (same run) | Limit | Figure |
+|---|---|---|
+| Self-checking bench around a model of path, detector and comparator (101,720 checks) | no failure | 0 failures |
+| Unknown output bits after reset, with and without a clock during reset | none | 0 |
+| Stock OpenROAD flow, sky130hd, 100 MHz: routing and antenna violations | none | 0 |
+| Worst setup slack, slow and fast corners, 5% derate | >= 0 | 3.65 ns |
+| Worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.153 ns |
+
+The flow's per-corner timing uses its one nominal parasitic extraction, and its fast Liberty
+corner is 1.95 V, below the IP's 1.98 V. The planted faults of the run were all caught: the output
+transformer's secondary taps swapped (gain row), the comparator sampled on the strobe cycle (logic
+bench) and the detector's reference pair at L = 2 um against 3 um (cal_gain row).
 
 ## Plots
 
@@ -103,4 +197,10 @@ and `scripts/plot_layout.py`), and each title names its source folder.
 
 ## Open items
 
-OPEN
+Everything that is not met stands in `signoff/pending`, the list that CI prints, with its reason:
+the two stress rows at ff_cold (1.9802 and 1.9803 V, devices across the rails), the P1dB extension
+with the drawn core (1.10 dB, 3.02 dB with the schematic core), the replica ratio and the core's
+output-pair ratio (the replica's Vds, design review T5), the model's calibrated expansion, and four
+design-review cases (gain flatness at the found code, VFB ripple, driver linearity at the second
+level, and the model's second step). The corner crossings outside CI are recorded in
+`doc/design_notes.md`; they predate the retuned path and the drawn core and were not run again.
