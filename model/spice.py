@@ -48,16 +48,14 @@ def check_log(text, name):
             raise ModelError(f"{name}: {line.strip()}")
 
 
-def run(name, deck, folder, expected, limit_seconds=120):
+def run(name, deck, folder, expected):
     """Write deck into folder as NAME.sp, run it, and return its rows; every key in expected must be there."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
         f.write(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                timeout=limit_seconds)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {limit_seconds} s") from None
+    # The bench's own time limit in signoff bounds the run; a deck has none of its own, so a
+    # loaded machine does not fail a run that would finish.
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as f:
         f.write(log)

@@ -282,6 +282,33 @@ load compresses by 0.29 dB at -1.56 dBm where the transient's driver stage stays
 step of the model is therefore not yet held to the transistors, and the expansion row that depends on
 it stands open.
 
+## Model
+
+- **0.14 dB of false compression at -20 dBm** (model, tt). Output-stage tables in 150 mV gate steps
+  made the describing function's spline bend where the device does not. The table now steps by
+  50 mV near the bias.
+- **A lift of 1.5 mV at -30 dBm, where the loop is inside its dead zone** (model, tt). The sense
+  node's shift came from a spline that rang between table points. The shift is now taken from the
+  table's own balance with no RF, and the loop table is linear in the shift.
+- **Two of 12 ff_cold samples ran off the detector table** (model, ff_cold). The RF-gate sweep now
+  spans +-1.44 V.
+- **Three-sigma expansion above 1 dB after calibration** (row cal_expansion, model, 12 samples). We
+  made three attempts, each a whole model run at the four calibration corners.
+  1. References from the model's own detector law, step 1 at the held gain code: expansion met at
+     every corner (0.87 dB at ss_cold), but the calibrated gain reached 13.28 dB at ss_hot, and the
+     base code sat two codes under the transistors' at tt (16 against 18) because that law puts the
+     first reference at 0.2907 V instead of the bench's 0.298 V.
+  2. The bench's references: base code 18 at tt as on transistors, expansion 1.18 dB at tt (two
+     samples).
+  3. Step 1 at gain code 0, as the controller now does: calibrated gain 11.80 to 12.99 dB, expansion
+     1.33 dB at tt and 1.38 dB at ss_cold (whole run of cf806a7).
+  The cause is the model's second step. Its level sweep and AM-AM read 0.3 to 0.5 dB more
+  compression at the second level than the whole-path transient, so its gain search ends at codes
+  8 to 31 where the transistors stop at code 0 (tt, ss_cold_lowrc) or 5 (ss_hot), and at those codes
+  the loop lifts the gain above its small-signal value. In its nominal tt run the driver's
+  describing function loses 0.25 dB between -12 and -1.45 dBm (2.75 to 2.50 dB of stage gain at
+  base code 15), while the transient's driver stays flat. Not fixed.
+
 ## Corner crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges
