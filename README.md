@@ -156,8 +156,8 @@ and CMP_CLK as outputs.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top `pa_top` |
-| rtl/ | the controller, its directed Icarus bench and the make fragment that builds both |
-| benches/ | plain ngspice decks, one a row, with shared stimulus in `benches/include/`; block design benches in `benches/blocks/` |
+| rtl/ | the controller, its directed bench, its self-checking bench and reset test, and the make fragment that builds them |
+| benches/ | plain ngspice decks, one a row, with shared stimulus in `benches/include/`; block design benches in `benches/blocks/`; `benches/calibrate.py` runs the calibrate bench's level sweep and then its search |
 | measure/ | the measurement library that the benches' post steps call (DFT gain, stepped P1dB, carrier-averaged settling, mu, device stress, the calibration level, the flow's reports) |
 | model/ | the Python model of gain, AM-AM, detector and offsets, and the controller's search on it |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the controller |
@@ -165,4 +165,4 @@ and CMP_CLK as outputs.
 | scripts/ | gm/ID tables of the kit, a sizing look-up, the corner crossings, and the plots and tables of the documents |
 | signoff/ | the sign-off configurations (`pa.toml` for the IP, `pa_core.toml` for the drawn core), the locked limits and the open list |
 | doc/ | design review, design notes and datasheet |
-| tests/ | pytest tests of the measurement library and the crossings script; planted faults in `tests/faults/` |
+| tests/ | pytest tests of the measurement library, the model, the flow report reader, the plots and the crossings script; the flow logs they read in `tests/cases/`; planted faults in `tests/faults/` |
