@@ -103,7 +103,7 @@ The model's base codes land within two codes of the transistors' and its calibra
 second level than a whole-path transient does, so it raises the gain code well past the code 0 that
 the transistors stop at, and at ss_hot the loop's lift at that level is too small to help. The
 expansion row and that disagreement are open (`signoff/pending`). A model run takes 25 to 30 s
-nominal and 19 to 49 s a sample in the CI run.
+nominal and 17 to 49 s a sample in the CI run.
 
 ## Results by corner
 
