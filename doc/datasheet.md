@@ -99,9 +99,9 @@ expansion reaches 1.33 dB at tt and 1.38 dB at ss_cold against 1 dB (open). The 
 raised CAL_FAIL in 2 of 12 samples at tt, 1 at ss_cold, 12 at ss_hot and 4 at ff_cold.
 
 The model's base codes land within two codes of the transistors' and its calibrated gain within
-0.3 dB, but its second step does not agree with them. It reads about 0.4 dB more compression at the
-second level than a whole-path transient does, so it raises the gain code well past the code 0 that
-the transistors stop at, and at ss_hot the loop's lift at that level is too small to help. The
+0.35 dB, but its second step does not agree with them. It reads about 0.4 dB more compression at the
+second level than a whole-path transient does, so it raises the gain code well past the codes that
+the transistors stop at (0 at tt and ss_cold_lowrc, 5 at ss_hot), and at ss_hot the loop's lift at that level is too small to help. The
 expansion row and that disagreement are open (`signoff/pending`). A model run takes 25 to 30 s
 nominal and 17 to 49 s a sample in the CI run.
 

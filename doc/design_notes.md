@@ -274,7 +274,7 @@ extracted core).
 | ss_cold_lowrc | 0.14 dBm | -2.86 dBm | 19, 0 | 21 | 12.34 dB | 21, 11, 12.48 dB |
 
 The model finds the base code within two codes of the transistors and the calibrated gain within
-0.15 dB, but its second step runs much higher. Its level sweep puts the input P1dB 0.5 to 1.1 dB
+0.35 dB, but its second step runs much higher. Its level sweep puts the input P1dB 0.5 to 1.1 dB
 lower than the transistors' (1.55, -4.99 and -0.33 dBm), and a whole-path transient at tt (base code
 18, gain code 0, -1.45 dBm, 25 ns) gave 12.43 dB where the model reads the gain below the second
 reference. Most of that difference is the model's driver, whose describing function on a resistive
