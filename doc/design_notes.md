@@ -251,7 +251,7 @@ the bench and corner that showed them. Runs are schematic simulations unless sta
   The output was still 0.9 dB high at the first strobe, so the comparator read "reached". The
   controller now waits 12 more cycles (120 ns) before the first strobe of each level, and the logic
   bench models a jump of more than one code, or a switch of level or loop, as taking 100 ns. The
-  same run then held base code 7, gain code 0 and 12.63 dB.
+  same run then held base code 7, gain code 0 and 12.63 dB, before the gain-code change below.
 
 - **Calibrated gain up to 13.28 dB at three sigma at ss_hot** (model bench, 12 samples, extracted
   core). The gain DAC's current moves the output stage's no-RF bias even with the loop off. At gain
