@@ -9,7 +9,6 @@ from measure import calibration, cli, p1db
 from measure.waveform import WaveformError, read_wrdata
 
 ROOT = Path.cwd()
-CARRIER = 2.44e9
 TARGET_DB = 12.0
 DEFAULT_STEPS = 40
 
@@ -65,7 +64,7 @@ def second_level():
     levels = calibration.sweep_levels(-20.0, -6.0, 14)
     vectors = read_wrdata(cli.path("calibrate_level.dat"))
     time, out = cli.differential(vectors)
-    outputs = p1db.step_powers(time, out, CARRIER, 10e-9, 20e-9, len(levels), 8e-9)
+    outputs = p1db.step_powers(time, out, cli.CARRIER, 10e-9, 20e-9, len(levels), 8e-9)
     at_input, level = calibration.second_level(levels, outputs)
     cli.show("gain_uncal_db", outputs[0] - levels[0])
     cli.show("p1db_uncal_in_dbm", at_input)
