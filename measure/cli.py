@@ -116,19 +116,20 @@ def p1db_bench(args):
 def settle_bench(args):
     vectors = read_wrdata(path(args.file))
     time, node = column(vectors, "time"), column(vectors, args.node)
+    if len(args.steps) != 2 * len(args.levels):
+        raise WaveformError("each level needs a rising and a falling step")
     period = 1.0 / CARRIER
-    rise, band_up, change_up = settle.edge(time, node, period, args.up, args.down)
-    fall, band_down, change_down = settle.edge(time, node, period, args.down, time[-1])
-    ripple = settle.ripple(time, node, period, args.down - 10e-9, args.down)
-    overshoot = max(settle.overshoot(time, node, period, args.up, args.down),
-                    settle.overshoot(time, node, period, args.down, time[-1]))
-    show("rise_ns", rise * 1e9)
-    show("fall_ns", fall * 1e9)
-    show("settle_ns", max(rise, fall) * 1e9)
-    show("step_mv", change_up * 1e3)
-    show("band_mv", min(band_up, band_down) * 1e3)
+    found = settle.edges(time, node, period, args.steps)
+    for index, level in enumerate(args.levels):
+        (rise, band, change, _), (fall, *_) = found[2 * index], found[2 * index + 1]
+        show(f"rise_{level}_ns", rise * 1e9)
+        show(f"fall_{level}_ns", fall * 1e9)
+        show(f"step_{level}_mv", change * 1e3)
+    ripple = settle.ripple(time, node, period, args.steps[1] - 10e-9, args.steps[1])
+    show("settle_ns", max(seconds for seconds, *_ in found) * 1e9)
+    show("band_mv", min(band for _, band, *_ in found) * 1e3)
     show("ripple_mv", ripple * 1e3)
-    show("overshoot_pct", overshoot * 100)
+    show("overshoot_pct", max(share for *_, share in found) * 100)
 
 
 def wake_bench(args):
@@ -293,8 +294,9 @@ def main(argv=None):
     command = commands.add_parser("settle")
     command.add_argument("--file", default="settle.dat")
     command.add_argument("--node", default="v(xdut.vfb)")
-    command.add_argument("--up", type=float, required=True)
-    command.add_argument("--down", type=float, required=True)
+    command.add_argument("--steps", type=float, nargs="+", required=True,
+                         help="times of the rising and the falling step of each level, in order")
+    command.add_argument("--levels", nargs="+", required=True, help="a name for each level")
     command.set_defaults(run=settle_bench)
 
     command = commands.add_parser("wake")

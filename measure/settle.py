@@ -1,6 +1,7 @@
 """Settling of a node averaged over each carrier period."""
 import numpy as np
 
+from . import p1db
 from .waveform import WaveformError
 
 
@@ -73,3 +74,25 @@ def ripple(time, value, period, start, stop):
     mask = (time >= start) & (time <= centres[-1] + period / 2)
     residual = value[mask] - np.interp(time[mask], centres, means)
     return float(residual.max() - residual.min())
+
+
+def step_levels(input_dbm, output_dbm, backoff=3.0, output_target=7.0):
+    """Small-signal gain and input P1dB of a level sweep, the level `backoff` dB below that P1dB,
+    and the level that gives `output_target` dBm at the small-signal gain."""
+    at_input, _ = p1db.compression_point(input_dbm, output_dbm)
+    gain = float(output_dbm[0] - input_dbm[0])
+    if not np.isfinite(gain):
+        raise WaveformError("small-signal gain is not a number")
+    return gain, at_input, at_input - backoff, output_target - gain
+
+
+def edges(time, value, period, steps):
+    """Settling time, band, change and overshoot of each edge; an edge's window ends at the next step."""
+    steps = [float(step) for step in steps]
+    if not steps or any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise WaveformError("steps must be given in rising order")
+    found = []
+    for step, end in zip(steps, steps[1:] + [float(time[-1])]):
+        seconds, band, change = edge(time, value, period, step, end)
+        found.append((seconds, band, change, overshoot(time, value, period, step, end)))
+    return found

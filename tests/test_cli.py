@@ -22,23 +22,51 @@ def figures(capsys):
     return {name: float(value) for name, value in pairs}
 
 
-def settle_file(folder, tau_up, tau_down):
-    time = np.linspace(0, 100e-9, 100001)
-    level = np.where(time < 20e-9, 0.0, 0.04 * (1 - np.exp(-(time - 20e-9) / tau_up)))
-    top = 0.04 * (1 - math.exp(-40e-9 / tau_up))
-    level = np.where(time < 60e-9, level, top * np.exp(-(time - 60e-9) / tau_down))
+STEPS = [20e-9, 120e-9, 220e-9, 320e-9]
+
+
+def settle_file(folder, taus, steps=(0.04, 0.015)):
+    """VFB that moves exponentially towards 0, the first step, 0, the second step and 0 again."""
+    time = np.linspace(0, 420e-9, 105001)
+    targets = [steps[0], 0.0, steps[1], 0.0]
+    level = np.zeros_like(time)
+    start = 0.0
+    for at, end, target, tau in zip(STEPS, STEPS[1:] + [1.0], targets, taus):
+        inside = (time >= at) & (time < end)
+        level[inside] = target + (start - target) * np.exp(-(time[inside] - at) / tau)
+        start = target + (start - target) * math.exp(-(min(end, time[-1]) - at) / tau)
     node = 0.55 + level + 0.001 * np.sin(4 * math.pi * F * time)
     write_columns(folder / "settle.dat", ["time", "v(xdut.vfb)"], [time, node])
 
 
-@pytest.mark.parametrize("tau_up, tau_down", [(2e-9, 4e-9), (4e-9, 2e-9)])
-def test_settle_reports_the_slower_edge(tmp_path, monkeypatch, capsys, tau_up, tau_down):
-    settle_file(tmp_path, tau_up, tau_down)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cli.main(["settle", "--up", "20e-9", "--down", "60e-9"]) == 0
+def run_settle(monkeypatch, folder, levels=("backoff", "compress")):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return cli.main(["settle", "--steps", *(str(step) for step in STEPS), "--levels", *levels])
+
+
+@pytest.mark.parametrize("slowest", [0, 1, 2, 3])
+def test_settle_reports_the_slowest_of_four_edges(tmp_path, monkeypatch, capsys, slowest):
+    taus = [2e-9] * 4
+    taus[slowest] = 5e-9
+    settle_file(tmp_path, taus)
+    assert run_settle(monkeypatch, tmp_path) == 0
     result = figures(capsys)
-    assert result["settle_ns"] == pytest.approx(4 * math.log(20), abs=0.5)
-    assert result["rise_ns"] == pytest.approx(tau_up * 1e9 * math.log(20), abs=0.5)
+    assert result["settle_ns"] == pytest.approx(5 * math.log(20), abs=0.5)
+    names = ["rise_backoff_ns", "fall_backoff_ns", "rise_compress_ns", "fall_compress_ns"]
+    for index, name in enumerate(names):
+        assert result[name] == pytest.approx(taus[index] * 1e9 * math.log(20), abs=0.5)
+    assert result["step_backoff_mv"] == pytest.approx(40, rel=0.01)
+    assert result["step_compress_mv"] == pytest.approx(15, rel=0.01)
+    assert result["overshoot_pct"] == pytest.approx(0, abs=0.2)
+
+
+def test_settle_needs_two_steps_a_level(tmp_path, monkeypatch):
+    settle_file(tmp_path, [2e-9] * 4)
+    assert run_settle(monkeypatch, tmp_path, levels=("backoff",)) == 1
+
+
+def test_settle_without_its_file_fails(tmp_path, monkeypatch):
+    assert run_settle(monkeypatch, tmp_path) == 1
 
 
 def test_missing_run_folder_fails(monkeypatch, tmp_path):

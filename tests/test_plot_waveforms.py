@@ -18,19 +18,19 @@ def stepped(tau_up, tau_down, step=0.05, up=20e-9, down=60e-9, stop=100e-9):
 
 def test_edges_known_answer():
     time, node = stepped(3e-9, 4e-9)
-    rising, falling = plot_settle.edges(time, node, 20e-9, 60e-9)
-    assert rising[0] == 20e-9 and falling[0] == 60e-9
-    assert rising[5] == pytest.approx(3e-9 * math.log(20), abs=0.5e-9)
-    assert falling[5] == pytest.approx(4e-9 * math.log(20), abs=0.5e-9)
-    assert rising[3] == pytest.approx(0.85, abs=1e-3)
-    assert falling[3] == pytest.approx(0.80, abs=1e-3)
-    assert rising[4] == pytest.approx(0.0025, rel=0.02)
+    rising, falling = plot_settle.edges(time, node, [20e-9, 60e-9])
+    assert rising[:2] == (20e-9, 60e-9) and falling[0] == 60e-9 and falling[1] == time[-1]
+    assert rising[6] == pytest.approx(3e-9 * math.log(20), abs=0.5e-9)
+    assert falling[6] == pytest.approx(4e-9 * math.log(20), abs=0.5e-9)
+    assert rising[4] == pytest.approx(0.85, abs=1e-3)
+    assert falling[4] == pytest.approx(0.80, abs=1e-3)
+    assert rising[5] == pytest.approx(0.0025, rel=0.02)
 
 
 def test_edges_slower_fall_is_not_taken_for_the_rise():
     time, node = stepped(4e-9, 3e-9)
-    rising, falling = plot_settle.edges(time, node, 20e-9, 60e-9)
-    assert rising[5] > falling[5]
+    rising, falling = plot_settle.edges(time, node, [20e-9, 60e-9])
+    assert rising[6] > falling[6]
 
 
 def write_wrdata(path, names, columns):
@@ -41,13 +41,19 @@ def write_wrdata(path, names, columns):
 def test_settle_plot_from_a_run_folder(tmp_path):
     time, node = stepped(3e-9, 3e-9)
     write_wrdata(tmp_path / "settle.dat", ["time", "v(xdut.vfb)"], [time, node])
-    assert plot_settle.main([str(tmp_path), str(tmp_path / "settle.png")]) == 0
+    assert plot_settle.main([str(tmp_path), str(tmp_path / "settle.png"), "--steps", "20e-9", "60e-9"]) == 0
     assert (tmp_path / "settle.png").stat().st_size > 0
 
 
 def test_settle_plot_fails_without_the_node(tmp_path):
     time, node = stepped(3e-9, 3e-9)
     write_wrdata(tmp_path / "settle.dat", ["time", "v(vfb)"], [time, node])
+    assert plot_settle.main([str(tmp_path), str(tmp_path / "settle.png"), "--steps", "20e-9", "60e-9"]) == 1
+
+
+def test_settle_plot_fails_on_steps_past_the_run(tmp_path):
+    time, node = stepped(3e-9, 3e-9)
+    write_wrdata(tmp_path / "settle.dat", ["time", "v(xdut.vfb)"], [time, node])
     assert plot_settle.main([str(tmp_path), str(tmp_path / "settle.png")]) == 1
 
 

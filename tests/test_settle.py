@@ -81,3 +81,53 @@ def test_overshoot_without_a_step_fails():
     time = np.linspace(0, 100e-9, 10000)
     with pytest.raises(WaveformError):
         settle.overshoot(time, np.full_like(time, 0.6), PERIOD, 20e-9, 80e-9)
+
+
+def test_edges_pick_each_window():
+    time, node = stepped(2e-9, 5e-9)
+    found = settle.edges(time, node, PERIOD, [20e-9, 80e-9])
+    assert [seconds for seconds, *_ in found] == pytest.approx([2e-9 * math.log(20), 5e-9 * math.log(20)], abs=0.5e-9)
+    assert found[0][2] > 0 > found[1][2]
+
+
+def test_edges_out_of_order_fail():
+    time, node = stepped(2e-9, 5e-9)
+    with pytest.raises(WaveformError):
+        settle.edges(time, node, PERIOD, [80e-9, 20e-9])
+
+
+def test_edges_see_an_underdamped_second_edge():
+    time, ringing = underdamped(0.5, up=100e-9, stop=200e-9)
+    first = np.where(time < 20e-9, 0.0, 0.05 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 2e-9)))
+    found = settle.edges(time, ringing + first, PERIOD, [20e-9, 100e-9])
+    assert found[0][3] == pytest.approx(0.0, abs=0.002)
+    assert found[1][3] == pytest.approx(0.163, abs=0.01)
+
+
+def sweep(gain, p1db_in):
+    levels = np.concatenate(([-20.0], -12.0 + np.arange(17)))
+    knee = p1db_in - 2.0
+    return levels, levels + gain - 0.5 * np.clip(levels - knee, 0, None)
+
+
+def test_step_levels_known():
+    gain, at_input, backoff, compress = settle.step_levels(*sweep(15.0, -5.0))
+    assert gain == pytest.approx(15.0)
+    assert at_input == pytest.approx(-5.0, abs=1e-6)
+    assert backoff == pytest.approx(-8.0, abs=1e-6)
+    assert compress == pytest.approx(-8.0, abs=1e-6)
+
+
+def test_step_levels_follow_gain_and_compression_apart():
+    _, _, backoff_low, compress_high_gain = settle.step_levels(*sweep(16.0, -6.0))
+    _, _, backoff_high, compress_low_gain = settle.step_levels(*sweep(13.0, -1.0))
+    assert backoff_high - backoff_low == pytest.approx(5.0, abs=1e-6)
+    assert compress_low_gain - compress_high_gain == pytest.approx(3.0, abs=1e-6)
+
+
+def test_step_levels_without_compression_or_numbers_fail():
+    levels, outputs = sweep(15.0, 40.0)
+    with pytest.raises(WaveformError):
+        settle.step_levels(levels, outputs)
+    with pytest.raises(WaveformError):
+        settle.step_levels(levels, np.full_like(levels, np.nan))
