@@ -6,7 +6,7 @@ fault that a reviewer could show with a worked case, the fix that went into the 
 or run that now covers it. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2
 come from a second reading of the plan and the specification. Rows T1 to T5 come from a review of the
 first landed circuit, whose cases were simulated on its netlists, and T6 was found on transistors
-outside CI. Rows V1 to V4 come from a review of commit b564c47, which measured CI on a clean clone. Where a case is still open, the row says so and the case stands in ``signoff/pending``.
+outside CI. Rows V1 to V4 come from a review of commit b564c47, which measured CI on a clean clone. Row W1 comes from a review of the settle bench of commit 548b8ad, whose cases were simulated at each corner's own levels, and its fix changed the bias loop. Where a case is still open, the row says so and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,16 @@ outside CI. Rows V1 to V4 come from a review of commit b564c47, which measured C
        reference about 0.5 dB high, and the change cost calibrated gain at ff_cold, so it did not
        land.
      - Rows cal_expansion (pending) and cal_gain, attempts in the design notes.
+   * - W1
+     - At ss_hot, codes 31 and 16, a step from -20 to -8.5 dBm held 200 ns settled in 27.2 ns with
+       5.7% overshoot of the averaged VFB (the settle deck of 548b8ad with its level and hold
+       changed, extracted core). The deck stepped to -3.9 dBm at every corner, which is above the
+       input P1dB at ss_hot, and read the final level 40 ns after the step, so the underdamped
+       small-step response never showed.
+     - blocks loop_settling
+     - The bench steps to 3 dB below each corner's own input P1dB and to the 7 dBm level, each held
+       100 ns. The reference gates take VFB through a network equal to the sense gates' coupling, so
+       the lift no longer feeds back into the sense input, with a low-pass on the gate bias and 130 fF
+       sense and reference filters for the falling edge. Settling is 12.0 to 18.2 ns over the five
+       corners (design notes, Loop settling at each corner's own levels).
+     - Rows loop_settling and loop_overshoot at every corner, on the extracted core.

@@ -27,17 +27,18 @@ DEVICES = {
     "clamp_wide": ("nfet_01v8", dict(w=2, l=0.15, nf=1, botc=0)),  # IQ clamp
     "clamp": ("nfet_01v8", dict(w=1, l=0.15, nf=1, botc=0)),  # bias clamps
     "pfet_mirror": ("pfet_01v8", dict(w=4, l=0.5, nf=1, botc=0)),  # pfet mirror finger
-    "poly_25": ("res_high_po_0p35", dict(w=0.5, l=25)),  # half of a sense gate resistor
+    "poly_25": ("res_high_po_0p35", dict(w=0.5, l=25)),  # half of a sense or reference gate resistor
     "poly_12": ("res_high_po_0p35", dict(w=0.5, l=12.5)),  # quarter of a cascode divider resistor
     "poly_wide_12": ("res_high_po_0p35", dict(w=1, l=12)),  # fifth of the PD filter resistor
     "poly_wide_7": ("res_high_po_0p35", dict(w=1, l=7.5)),  # half of the replica cascode resistor
     "poly_06": ("res_high_po_0p35", dict(w=2, l=0.6)),  # VFB series resistor
     "mim_30": ("cap_mim_m3_1", dict(w=30, l=30)),  # cascode gate lower arm
     "mim_35": ("cap_mim_m3_1", dict(w=35, l=35)),  # VFB ripple filter
-    "mim_12": ("cap_mim_m3_1", dict(w=12, l=12)),  # cascode upper arm, sense filters
+    "mim_12": ("cap_mim_m3_1", dict(w=12, l=12)),  # cascode upper arm
+    "mim_8": ("cap_mim_m3_1", dict(w=8, l=8)),  # sense and reference filters
     "mim_10": ("cap_mim_m3_1", dict(w=10, l=10)),  # replica cascode bypass, PD filter
-    "mim_5": ("cap_mim_m3_1", dict(w=5, l=5)),  # follower gate hold
-    "mim_coupling": ("cap_mim_m3_1", dict(w=4.5, l=4.5)),  # sense coupling
+    "mim_5": ("cap_mim_m3_1", dict(w=5, l=5)),  # follower gate hold, gate bias filter
+    "mim_coupling": ("cap_mim_m3_1", dict(w=4.5, l=4.5)),  # sense and reference coupling
 }
 
 OUTPUT_UNITS = 25  # two-finger units a side; one more is the 1:25 replica
@@ -448,8 +449,8 @@ def rows():
 
     sb = mos("sense_bias", ["VSN", "ISENSE"], "ISENSE")
     sp, sm = mos("sense", ["SS", "VDD"], "GSP"), mos("sense", ["SS", "VDD"], "GSN")
-    fp = mos("sense", ["SR", "VDD"], "ISENSE")
-    sense = [ptap, sb, fp, fp, sp, sm, sm, sp, fp, fp, sb, ptap]
+    fp, fm = mos("sense", ["SR", "VDD"], "GRP"), mos("sense", ["SR", "VDD"], "GRN")
+    sense = [ptap, sb, fp, fm, sp, sm, sm, sp, fm, fp, sb, ptap]
 
     ta, tb = mos("transconductor", ["NA", "TAIL"], "SS"), mos("transconductor", ["NY", "TAIL"], "SR")
     vb1, vb0 = mos("rectifier", ["VB", "VBM"], "VB"), mos("rectifier", ["VBM", "VSS"], "VBM")
@@ -482,14 +483,18 @@ def rows():
                  res("poly_12", "_N2", "_N1"), res("poly_12", "VDD", "_N1"),
                  res("poly_wide_7", "VDD", "_C1"), res("poly_wide_7", "VCAS", "_C1"),
                  res("poly_06", "IQ", "VFB"),
+                 res("poly_12", "ISENSE", "_G1"), res("poly_12", "_G2", "_G1"),
+                 res("poly_12", "_G2", "_G3"), res("poly_12", "GB", "_G3"),
                  res("poly_wide_12", "PD_FILTERED", "_D4"), res("poly_wide_12", "_D3", "_D4"),
                  res("poly_wide_12", "_D3", "_D2"), res("poly_wide_12", "_D1", "_D2"),
                  res("poly_wide_12", "_D1", "PD")]
 
-    # Sense gate resistors hang from the sense row's channel, right of the row, so that GSP and
-    # GSN stay a few microns long
-    gate_resistors = [res("poly_25", "GSP", "RSP"), res("poly_25", "ISENSE", "RSP"),
-                      res("poly_25", "ISENSE", "RSN"), res("poly_25", "GSN", "RSN")]
+    # Sense and reference gate resistors hang from the sense row's channel, right of the row, so
+    # that the gate nets stay a few microns long
+    gate_resistors = [res("poly_25", "GSP", "RSP"), res("poly_25", "GB", "RSP"),
+                      res("poly_25", "GB", "RSN"), res("poly_25", "GSN", "RSN"),
+                      res("poly_25", "GRP", "RRP"), res("poly_25", "GB", "RRP"),
+                      res("poly_25", "GB", "RRN"), res("poly_25", "GRN", "RRN")]
 
     # Cascodes go in pairs, which halves the source strips that face the other side's
     output, cascode = output_sequence(OUTPUT_UNITS), output_sequence(OUTPUT_UNITS, 2)
@@ -515,27 +520,35 @@ CAPACITORS = [
     ("mim_5", "VB", "VSS", "far"),
     ("mim_12", "DP", "VCASP", "right"),
     ("mim_12", "DN", "VCASN", "right"),
+    ("mim_5", "GB", "VSS", "right"),
+    # The local column fills from the right, so the sense pair's capacitors stay nearest their
+    # resistors and the quiet reference gates take the longer tracks
+    ("mim_coupling", "GRP", "VFB", "local"),
+    ("mim_coupling", "GRN", "VFB", "local"),
     ("mim_coupling", "GSP", "GP", "local"),
     ("mim_coupling", "GSN", "GN", "local"),
-    ("mim_12", "SS", "VSS", "left"),
-    ("mim_12", "SR", "VSS", "left"),
+    ("mim_8", "SS", "VSS", "left"),
+    ("mim_8", "SR", "VSS", "left"),
     ("mim_10", "VCAS", "VSS", "left"),
 ]
 LEFT_SPACE = 3.2  # between the left column's capacitors, room for a metal5 wire past their plates
 RING_ROW = "sense"
-HANG = 11.0  # room under the array's right end for the hanging resistors
+HANG = 19.5  # room under the array's right end for the hanging resistors
+LOCAL_START = 11.5  # from the array's right edge to the local capacitor column
 RESISTOR_IMPLANTS = ((86, 20), PSDM, (95, 20))
 TAP_HEIGHT = {"pmos": 3.5, "sense": 2.5, "output": 4.6, "cascode": 3.6}
 TAP_STRIP_ROWS = ("pmos", "cascode", "output", "loop", "mirror", "switches")
 
 
 # CHANNELS
-def channel_tracks(upper, lower):
-    """Tracks of one channel from the top: nets reached from above, shared, reached from below."""
+def channel_tracks(upper, lower, last=()):
+    """Tracks of one channel from the top: nets reached from above, shared, reached from below,
+    and then any nets named in `last`."""
     above = list(dict.fromkeys(t[4] for t in upper))
     below = list(dict.fromkeys(t[4] for t in lower))
     shared = [net for net in above if net in below]
     order = [n for n in above if n not in shared] + shared + [n for n in below if n not in shared]
+    order = [n for n in order if n not in last] + [n for n in last if n in order]
     tracks, y = {}, 0.0
     for previous, net in zip([None] + order, order):
         if previous:
@@ -576,9 +589,14 @@ def build(folder):
         lower = [t for t in layout_rows[index].terminals if t[3] == "up"] \
             if index < len(layout_rows) else []
         if index < len(layout_rows) and layout_rows[index].name == RING_ROW:
-            # The coupling capacitors land on gate tracks here, reached from the bus
+            # The coupling capacitors land on gate tracks here, reached from the bus. VFB runs
+            # to the bus along the whole channel, so it and the reference gates take the bottom
+            # tracks, away from GP and GN.
             upper = upper + [(0, 0, 0, "down", c[2]) for c in CAPACITORS if c[3] == "local"]
-        tracks, height = channel_tracks(upper, lower)
+            last = ("GRP", "GRN", "VFB")
+        else:
+            last = ()
+        tracks, height = channel_tracks(upper, lower, last)
         upper = [t for t in upper if t[1] > 0]
         margin_top = margin_bottom = 0.7
         if index and layout_rows[index - 1].name == RING_ROW:
@@ -766,7 +784,9 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
     index = next(i for i, row in enumerate(layout_rows) if row.name == RING_ROW)
     channel = channels[index]
     base = channel["top"] - channel["margin"]
-    x = layout_rows[index].right - 0.5
+    # The column starts a fixed distance inside the array's right edge, so that the sense pair's
+    # capacitors keep their place above the gate resistors whatever room the hanging bars take
+    x = max(row.right for row in layout_rows if row.kind != "islands") - LOCAL_START
     for name, top_net, bottom_net, column in reversed(CAPACITORS):
         if column != "local":
             continue

@@ -43,16 +43,30 @@ xmkr SR VSN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.
 * sense gates, which leaves the bottom plates' own capacitance on GP and GN.
 xccp GSP GP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; 44 fF
 xccn GSN GN sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; 44 fF
-xrsp ISENSE GSP VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
-xrsn ISENSE GSN VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
+xrsp GB GSP VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
+xrsn GB GSN VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm
 xmsp VDD GSP SS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA, moderate inversion
 xmsm VDD GSN SS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA, moderate inversion
-xcss SS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; 300 fF, 65 mV/ns droop at 20 uA
+xcss SS VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; 130 fF, 150 mV/ns at 20 uA, so SS falls back within a few ns when the drive drops
 
 * REFERENCE PAIR
-xmfp VDD ISENSE SR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sense pair
-xmfm VDD ISENSE SR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sense pair
-xcsr SR VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; matches the sense filter
+* VFB is the common mode of GP and GN, so its own movement reaches the sense gates through their
+* coupling capacitors. The reference gates take it from VFB through an equal network, so that it
+* cancels in the transconductor instead of feeding back into the lift and peaking the step response.
+xcrp GRP VFB sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; matches xccp
+xcrn GRN VFB sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  ; matches xccn
+xrrp GB GRP VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; matches xrsp
+xrrn GB GRN VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; matches xrsn
+xmfp VDD GRP SR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sense pair
+xmfm VDD GRN SR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sense pair
+xcsr SR VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; matches the sense filter
+
+* GATE BIAS FILTER
+* While VFB moves, the four gate networks pass about 1 uA through their resistors. A low-pass
+* between them and ISENSE smooths that current before it reaches ISENSE and the sinks' gate line
+* VSN below it. A larger capacitor slows the wake-up, because ISENSE charges it from 10 uA.
+xrgb ISENSE GB VSS sky130_fd_pr__res_high_po w=0.5 l=50  ; 33 kohm, carries no DC
+xcgb GB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; 50 fF, about 2 ns with xrgb
 
 * TRANSCONDUCTOR
 xmta NA SS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; weak inversion at 16 uA

@@ -346,6 +346,61 @@ After, the symmetric core (a branch that was not merged):
   DAC that reaches lower, and a replica whose spread does not grow with the layout, first. The
   first drawn core stays, with P1dB extension of 1.10 dB.
 
+## Loop settling at each corner's own levels
+
+The settle bench now runs a level sweep at base code 31 and gain code 16 with the loop on, and steps
+from -20 dBm to 3 dB below that corner's input P1dB and to the compression row's 7 dBm level, each
+held 100 ns after its rising and its falling edge. Figures below are from `signoff sim` runs of that
+bench on the extracted core, except where a run is called a scratch run. A scratch run is the same
+deck on the extracted netlist with the named elements edited by hand.
+
+- **Loop settling of 24.7 ns at ss_hot, with the averaged VFB 5.2% past its final level** (settle
+  bench, rising edge to -7.93 dBm). The earlier deck stepped to -3.9 dBm at every corner, which is
+  above the input P1dB at ss_hot, where the loop slews and hardly overshoots, and it read the final
+  level 40 ns after the step, still on the tail. The cause is VFB itself. VFB is the common mode of
+  GP and GN, so while the loop lifted it, the lift reached the sense gates through their 44 fF
+  coupling capacitors (GSP rose 7 mV and SS 5 mV at a constant gate swing), and the transconductor
+  took that as more drive. This positive feedback through a derivative peaked the small-step
+  response. The reference gates now take VFB through an equal capacitor and resistor, so it reaches
+  both inputs of the transconductor alike. A scratch run gave 0.9% overshoot and 18.6 ns.
+- **Falling edge at ss_cold 0.4 ns slower with the reference network** (19.4 against 19.0 ns,
+  scratch). While VFB moves, the four gate networks pass about 1 uA through their resistors into
+  ISENSE, which pulled ISENSE and the sinks' gate line VSN down by 8 and 5 mV. The gate resistors
+  now return to ISENSE through 33 kohm with a small capacitor (GB). A 0.5 pF capacitor there slowed
+  the wake-up at ss_cold from 102 to 160 ns, because ISENSE charges it and the four gate networks
+  from 10 uA. 130 fF and 50 fF gave the same settling (18.2 ns at ss_hot, 17.75 ns at ss_cold) and
+  147 and 134 ns of wake-up, so it is 50 fF. Without the capacitor the ss_cold falling edge takes
+  18.2 ns (scratch).
+- **The drawn reference network cut the loop's lift at ss_hot by 18%** (step of 24.1 against
+  29.6 mV, settling 19.4 ns). The local capacitor column fills from the right, and the two new
+  capacitors had pushed the sense pair's capacitors two places to the left, which lengthened GSP and
+  GSN.
+  The sense capacitors now come first, and the column starts a fixed distance inside the array's
+  right edge, since the eight hanging gate resistors moved the sense row 8.5 um to the left.
+- **Falling edge at ss_cold still 19.4 ns with the drawn network.** SS rose about 210 mV at the
+  backoff level and slewed back at the sink's 20 uA into 300 fF and its wiring before the
+  transconductor came out of saturation, and VFB then followed with its own 4.3 ns pole. The sense
+  and reference filters went to 130 fF, which gave 17.75 ns with the lift unchanged (49.18 and
+  29.37 mV at ss_cold and ss_hot against 49.17 and 29.36 mV, scratch). Two other changes were tried in scratch runs and not taken. 30 uA
+  sinks gave 18.2 ns, but cut the ss_hot lift from 29.4 to 24.3 mV. A 1.5 pF VFB filter in place of
+  2.5 pF gave 16.9 ns, but raised the raw VFB ripple at ss_cold from 15.7 to 22.3 mV.
+- **P1dB extension at tt of 1.079 to 1.095 dB against 1.103 dB before** (p1db bench, four drawn
+  versions). The VFB track of the reference capacitors first ran between GP and GN and added 1.1 and
+  1.7 fF to them. VFB and the reference gates now take the bottom tracks of that channel. What is
+  left is on the sense gates, which now carry about 1.4 fF more to quiet nets (reference gates, GB
+  and VFB), and that lifts the loop-off P1dB from 11.782 to 11.790 dBm. Putting the earlier
+  capacitances of GSP and GSN back into the new extraction gave 1.102 dB. The earlier capacitances of
+  the drains, VFB, IQ or the cascode sources, or the reference capacitors and the SS and SR
+  capacitors taken out, moved the loop-off P1dB by 0.003 dB or less, and the earlier GP and GN
+  couplings raised it to 11.798 dBm (scratch runs). Another track order gave 11.798 dBm, and a wider
+  spacing round GSP and GSN added to their capacitance. The row stays open at 1.095 dB.
+
+After these changes the bench settles in 12.0 to 18.2 ns over the five corners and both levels,
+with at most 1.9% overshoot, and the slowest edge is the rising one at ss_hot. On the schematic
+the ss_hot rising edge went from 12.0 to 13.65 ns, because the removed peaking had also sped it up,
+and the slowest edge at ss_cold from 14.9 to 14.1 ns. The P1dB extension on the schematic is 2.984
+dB against 2.986 dB before (p1db bench, tt).
+
 ## Calibration
 
 - **Gain search ran to code 31 with CAL_FAIL at ss_hot and ff_cold** (calibrate on transistors, first
