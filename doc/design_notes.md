@@ -394,6 +394,15 @@ deck on the extracted netlist with the named elements edited by hand.
   capacitors taken out, moved the loop-off P1dB by 0.003 dB or less, and the earlier GP and GN
   couplings raised it to 11.798 dBm (scratch runs). Another track order gave 11.798 dBm, and a wider
   spacing round GSP and GSN added to their capacitance. The row stays open at 1.095 dB.
+- **A base_step draw with no 12 dB code at ss_cold_lowrc** (CI run of acb3bf7, repeated with the
+  base_step bench at 30 samples: sample 28 reaches 11.63 dB at base code 31). The nominal full-scale
+  gain is unchanged (13.359 against 13.362 dB before the repair), since the new resistors and
+  capacitors carry no DC current, but the same sample numbers now give other draws (sample 1: 12.15
+  against 13.72 dB). The earlier core misses the same way at other seeds: 2 and 1 of 60 draws at
+  seeds 2 and 3 (lowest 11.52 dB), against 1 and 1 of 60 with this core (lowest 11.89 dB). With a
+  mismatch sigma of 0.57 to 0.75 dB on 13.36 dB, the base DAC's top at ss_cold_lowrc does not cover
+  three sigma. This is the shortfall that the symmetric core met (Symmetric floorplan); it needs the
+  gain plan over the corners that the replica ratio also waits on, and the base_step rows stay open.
 
 After these changes the bench settles in 12.0 to 18.2 ns over the five corners and both levels,
 with at most 1.9% overshoot, and the slowest edge is the rising one at ss_hot. On the schematic
