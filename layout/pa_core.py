@@ -505,8 +505,8 @@ def rows():
         Row("sense", "islands", sense, x_start=HANG, implants=(NSDM, LVTN), hanging=gate_resistors),
         Row("loop", "islands", loop, x_start=HANG, implants=(NSDM, LVTN)),
         Row("mirror", "islands", mirror, x_start=HANG, implants=(NSDM,)),
-        Row("switches", "islands", switches, x_start=HANG, implants=(NSDM,)),
-        Row("resistors", "islands", resistors, x_start=HANG, implants=RESISTOR_IMPLANTS),
+        Row("switches", "islands", switches, x_start=BELOW_HANG, implants=(NSDM,)),
+        Row("resistors", "islands", resistors, x_start=BELOW_HANG, implants=RESISTOR_IMPLANTS),
     ]
 
 
@@ -534,6 +534,10 @@ CAPACITORS = [
 LEFT_SPACE = 3.2  # between the left column's capacitors, room for a metal5 wire past their plates
 RING_ROW = "sense"
 HANG = 19.5  # room under the array's right end for the hanging resistors
+# The bars end above the switches row, so the rows below them keep their place and the PD input's
+# metal2 run along the core's bottom edge, next to the VFB track, stays short
+BELOW_HANG = 11.0
+PD_BERTH = 8.0  # from the PD input's pad up to the drain wires that cross the bus
 LOCAL_START = 11.5  # from the array's right edge to the local capacitor column
 RESISTOR_IMPLANTS = ((86, 20), PSDM, (95, 20))
 TAP_HEIGHT = {"pmos": 3.5, "sense": 2.5, "output": 4.6, "cascode": 3.6}
@@ -1039,6 +1043,15 @@ def wire(library, top, drawing, layout_rows, channels, total_height, centre, dev
         drawing.register(M4, strip, bottom_net)
         drawing.register(M3, outline, bottom_net)
         placed_far.append((top_net, bottom_net, x, y, turned, plate, strip, outline))
+    # The PD filter's last bars and the PD input's metal1 run lie between the far column's VSS
+    # bottom plates and the left column's lowest one, under the cascode gate landings in metal4
+    # and metal5. A VSS metal3 plate joins the two over the resistor row, so that the cascode
+    # gates' RF stays off PD.
+    lowest = placed_left[0]
+    far_edge = max(outline[2] for *_, outline in placed_far if outline[2] < lowest[0])
+    resistor_row = next(row for row in layout_rows if row.name == "resistors")
+    drawing.rect(M3, far_edge - 0.5, lowest[1], lowest[0] + 0.5,
+                 resistor_row.bottom + resistor_row.height + 0.5, "VSS")
     wires = []
     for top_net, bottom_net, x, y, turned, plate, strip, outline in placed_far:
         # Both metal5 landings sit off the capacitor's own via3 arrays, which Magic would
@@ -1149,6 +1162,11 @@ def place_capacitor(top, drawing, device, ox, oy, straps, extent, top_net, botto
         # Across the bus: the level nearest the plate's middle that meets no other metal4
         levels = [snap(low + 0.1 * k) for k in range(int((high - low) / 0.1) + 1)]
         levels.sort(key=lambda level: abs(level - y))
+        # The drain wires keep PD_BERTH above the PD input's pad and track at the bottom edge,
+        # since the extraction couples a drain wire 6 um above them to PD
+        if top_net in RF_PLATES:
+            pd_top = max(r[3] for layer in (M2, M3) for r in drawing.netted[layer] if r[4] == "PD")
+            levels = [level for level in levels if level - 0.5 >= pd_top + PD_BERTH]
         # A wide berth from the loop's own plate wires first, then the bare spacing
         y = next((level for space in (1.5, 0.3) for level in levels if metal4_clear(
             drawing, top_net, (s0, level - 0.5, plate[0] + 0.5, level + 0.5), space)), None)

@@ -394,6 +394,19 @@ deck on the extracted netlist with the named elements edited by hand.
   capacitors taken out, moved the loop-off P1dB by 0.003 dB or less, and the earlier GP and GN
   couplings raised it to 11.798 dBm (scratch runs). Another track order gave 11.798 dBm, and a wider
   spacing round GSP and GSN added to their capacitance. The row stays open at 1.095 dB.
+- **Stress at ff_cold up from 1.9802 to 1.9804 V, and stress_top from 1.9803 to 1.9805 V** (CI run
+  of acb3bf7, repeated with the stress benches). The worst device is the bias block's power-down
+  inverter, whose Vgs grows as the PD net swings below ground, and the PD net's carrier ripple rose
+  from 111 to 129 uV (lowest point -0.232 to -0.369 mV). Three changes of the drawn core had put more
+  carrier on the core's PD input. The resistor row had moved 8.5 um left with the longer hanging
+  bars, which lengthened PD's metal2 run beside the VFB track. The drain capacitor column had
+  started lower, so the DP wire across the bus came 6 um above PD's pad (4 aF, which alone cost
+  0.04 mV). The smaller SS capacitor left the PD filter's last bars bare under the VCASP landing in
+  metal4 and metal5, and their middle node took 0.077 against 0.053 fF from VCASP's 193 mV of carrier.
+  The rows below the hanging bars now keep their earlier place, the drain wires keep 8 um above PD's
+  pad, and a VSS metal3 plate joins the far column's bottom plate to the left column's over the
+  resistor row. PD's lowest point is now -0.150 mV, and both rows read 1.9802 V (stress benches,
+  ff_cold), with the settling and the P1dB extension unchanged (18.16 ns at ss_hot, 1.095 dB).
 - **A base_step draw with no 12 dB code at ss_cold_lowrc** (CI run of acb3bf7, repeated with the
   base_step bench at 30 samples: sample 28 reaches 11.63 dB at base code 31). The nominal full-scale
   gain is unchanged (13.359 against 13.362 dB before the repair), since the new resistors and
