@@ -11,8 +11,9 @@ Every figure below names its source. "Extracted core" means a whole-IP bench in 
 its Magic extraction from the drawn layout and the other blocks are schematics with estimated wire
 loads. "Schematic" means a block bench on schematics. "Model" means the Python model of `model/`,
 whose parameters come from block simulations of the same netlists at the same corner and sample.
-Unless a row says otherwise, the figures are from the whole sign-off run that `.ci/run` made on a
-fresh clone of commit 5f985c3 (2026-12-22, 23.2 minutes on 8 cores).
+Unless a row says otherwise, the figures are from the whole sign-off run (`make build`, then
+`signoff run` of each configuration in `signoff/`) on a fresh clone of commit 7dbae09 with an empty
+HOME (2026-12-23, 25.6 minutes on 8 cores).
 
 ## Ports
 
@@ -76,11 +77,11 @@ dBm and 0.900 V for 10 dBm out), which the trip rows hold to 0.6 dB at every cor
 offsets.
 
 On transistors (row calibration, calibrate bench at tt, extracted core) the search found base code 16
-and gain code 0 in 18 steps, raised CAL_DONE 1324 ns into the run and left 12.35 dB of small-signal
+and gain code 0 in 18 steps, raised CAL_DONE 1324 ns into the run and left 12.34 dB of small-signal
 gain. The bench clocks the controller's first 48 wake cycles at 400 MHz, since the IP starts from its
 operating point, and the search at 100 MHz. Its level sweep put the input
-P1dB of the uncalibrated circuit at 2.03 dBm, so the second level was -0.97 dBm with a reference of
-1.009 V. Outside CI (`make calibrate`, recorded in `doc/design_notes.md`) the same search gave
+P1dB of the uncalibrated circuit at 2.04 dBm, so the second level was -0.96 dBm with a reference of
+1.010 V. Outside CI (`make calibrate`, recorded in `doc/design_notes.md`) the same search gave
 12.01 dB at ss_hot (codes 5 and 5) and 12.34 dB at ss_cold_lowrc (codes 19 and 0).
 
 The model (bench `model`) runs the same search on block tables of each corner and mismatch
@@ -88,17 +89,19 @@ sample. Its nominal runs:
 
 | Corner | Codes found (base, gain) | Gain after calibration | Expansion | Step into the base code | -12 dBm less -20 dBm | Input P1dB, uncalibrated | Input P1dB, calibrated | Against the whole path |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15, 21 | 12.04 dB | 0.85 dB | 0.14 dB | -0.15 dB | 1.55 dBm | 1.90 dBm | 0.07 dB |
-| ss_cold | 14, 8 | 12.36 dB | 0.53 dB | 0.14 dB | -0.08 dB | -1.34 dBm | -1.44 dBm | 0.11 dB |
-| ss_cold_lowrc | 21, 11 | 12.48 dB | 0.48 dB | 0.10 dB | -0.10 dB | -0.33 dBm | -1.27 dBm | 0.10 dB |
-| ss_hot | 4, 31 (CAL_FAIL) | 12.08 dB | -0.04 dB | 0.25 dB | -0.28 dB | -4.99 dBm | -4.22 dBm | 0.15 dB |
-| ff_cold | 18, 23 | 12.59 dB | -0.01 dB | 0.14 dB | -0.31 dB | 2.75 dBm | 2.82 dBm | 0.07 dB |
+| tt | 15, 20 | 12.03 dB | 0.85 dB | 0.14 dB | -0.15 dB | 1.56 dBm | 1.87 dBm | 0.07 dB |
+| ss_cold | 14, 8 | 12.35 dB | 0.54 dB | 0.14 dB | -0.08 dB | -1.33 dBm | -1.43 dBm | 0.11 dB |
+| ss_cold_lowrc | 21, 11 | 12.47 dB | 0.50 dB | 0.10 dB | -0.10 dB | -0.32 dBm | -1.26 dBm | 0.10 dB |
+| ss_hot | 4, 31 (CAL_FAIL) | 12.07 dB | -0.04 dB | 0.25 dB | -0.28 dB | -4.95 dBm | -4.16 dBm | 0.15 dB |
+| ff_cold | 18, 20 | 12.58 dB | -0.01 dB | 0.14 dB | -0.31 dB | 2.78 dBm | 2.66 dBm | 0.07 dB |
 
 Over 12 mismatch samples (detector, comparator and sense-pair offsets before trim), the calibrated
-gain spans, as mean less and plus three sigma, 11.83 to 12.50 dB at tt, 11.94 to 12.76 dB at
-ss_cold, 11.80 to 12.56 dB at ss_hot and 12.23 to 12.99 dB at ff_cold, inside 11 to 13 dB. The
-expansion reaches 1.33 dB at tt and 1.38 dB at ss_cold against 1 dB (open). The model's search
-raised CAL_FAIL in 2 of 12 samples at tt, 1 at ss_cold, 12 at ss_hot and 4 at ff_cold.
+gain spans, as mean less and plus three sigma, 11.57 to 12.59 dB at tt, 11.60 to 12.90 dB at
+ss_cold, 11.72 to 12.56 dB at ss_hot and 12.03 to 13.16 dB at ff_cold, so the top of the ff_cold
+spread passes 13 dB (open). The expansion reaches 1.88 dB at tt and 2.25 dB at ss_cold against 1 dB
+(open). Both figures move by a few tenths of a dB from one draw of 12 samples to the next (design
+notes, Loop settling at each corner's own levels). The model's search raised CAL_FAIL in 5 of 12
+samples at tt, none at ss_cold, 12 at ss_hot and 4 at ff_cold.
 
 The model's base codes land within two codes of the transistors' and its calibrated gain within
 0.35 dB, but its second step does not agree with them. It reads about 0.4 dB more compression at the
@@ -108,7 +111,7 @@ that level is too small to help. The expansion row and that disagreement are ope
 (`signoff/pending`). The calibrated input P1dB is taken with the loop on at the codes found, beside
 the uncalibrated one at codes 16 and 16. Where the search ends at a low gain code (ss_cold and
 ss_cold_lowrc) the calibrated circuit compresses earlier than the uncalibrated one. A model run
-takes at most 0.7 minutes a sample in the CI run.
+takes at most 0.8 minutes a sample in this run.
 
 ## Results by corner
 
@@ -119,51 +122,52 @@ in the README's table.
 
 | Row | Unit | Source | tt | ss_cold | ss_cold_lowrc | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain | dB | extracted core | 13.56 | 13.94 | 13.23 | 14.93 | 13.93 |
-| compression | dB | extracted core | -0.9216 | -1.223 | -0.9601 | 0.1392 | 0.09225 |
+| gain | dB | extracted core | 13.55 | 13.93 | 13.22 | 14.92 | 13.92 |
+| compression | dB | extracted core | -0.8731 | -1.204 | -0.9307 | 0.1827 | 0.1378 |
 | p1db | dBm | extracted core | 12.88 |  |  |  |  |
-| p1db_extension | dB | extracted core | 1.103 |  |  |  |  |
-| pae | % | extracted core | 25.3 |  |  |  |  |
-| supply_current | mA | extracted core | 10.552 |  |  |  |  |
-| stress | V | extracted core | 1.8003 | 1.6203 | 1.6203 | 1.6364 | 1.9802 |
+| p1db_extension | dB | extracted core | 1.095 |  |  |  |  |
+| pae | % | extracted core | 25.28 |  |  |  |  |
+| supply_current | mA | extracted core | 10.551 |  |  |  |  |
+| stress | V | extracted core | 1.8002 | 1.6202 | 1.6202 | 1.6359 | 1.9802 |
 | stability |  | extracted core | 1.005 | 1.004 | 1.006 | 1.004 | 1.006 |
-| loop_settling | ns | extracted core | 14.88 | 19.8 | 15.7 | 17.34 | 12.83 |
-| wakeup | ns | extracted core | 72.97 | 102.4 | 90.52 | 69.38 | 75.87 |
+| loop_settling | ns | extracted core | 15.7 | 17.75 | 16.52 | 18.16 | 16.11 |
+| wakeup | ns | extracted core | 94.93 | 132.4 | 117.3 | 63.25 | 99.62 |
 | function |  | extracted core | 1 | 1 | 1 | 1 | 1 |
-| calibration | dB | extracted core | 12.35 |  |  |  |  |
-| model_gain | dB | model | 0.074 | 0.1058 | 0.0995 | 0.1477 | 0.0713 |
-| cal_gain | dB | model | 11.83 to 12.5 | 11.94 to 12.76 |  | 11.8 to 12.56 | 12.23 to 12.99 |
-| cal_expansion | dB | model | -0.08897 to 1.329 | -0.342 to 1.384 |  | -0.102 to 0.02167 | -0.1956 to 0.3026 |
+| calibration | dB | extracted core | 12.34 |  |  |  |  |
+| model_gain | dB | model | 0.0744 | 0.1056 | 0.0994 | 0.1476 | 0.0713 |
+| cal_gain | dB | model | 11.57 to 12.59 | 11.6 to 12.9 |  | 11.72 to 12.56 | 12.03 to 13.16 |
+| cal_expansion | dB | model | -0.379 to 1.882 | -0.8719 to 2.249 |  | -0.1224 to 0.07066 | -0.4071 to 0.5412 |
 | logic_bench |  | RTL (Icarus) | 0 |  |  |  |  |
 | logic_reset |  | RTL (Icarus) | 0 |  |  |  |  |
 | flow_violations |  | stock flow | 0 |  |  |  |  |
 | flow_setup | ns | stock flow | 3.651 |  |  |  |  |
 | flow_hold | ns | stock flow | 0.1529 |  |  |  |  |
 | stability_common |  | extracted core | 1.21 | 1.21 | 1.21 | 1.21 | 1.21 |
-| loop_overshoot | % | extracted core | 1.111 | 0.005976 | 0.1229 | 0.4253 | 2 |
-| stress_top | V | extracted core |  |  |  |  | 1.9803 |
-| full_scale_gain | dB | extracted core | 13.53 | 13.9 | 13.2 | 14.9 | 13.91 |
+| loop_overshoot | % | extracted core | 0.5635 | 0.05012 | 0.119 | 1.91 | 0.2635 |
+| stress_top | V | extracted core |  |  |  |  | 1.9802 |
+| full_scale_gain | dB | extracted core | 13.52 | 13.89 | 13.2 | 14.89 | 13.9 |
 | calibration_range |  | extracted core | 16 | 13 | 18 | 5 | 15 |
-| calibration_step | dB | extracted core | 0.1335 | 0.1484 | 0.118 | 0.2133 | 0.1582 |
-| base_monotonic | dB | extracted core | 0.0727 | 0.07186 | 0.07121 | 0.05367 | 0.08737 |
-| compression_hot | dB | extracted core |  |  |  |  | 0.4024 |
+| calibration_step | dB | extracted core | 0.1336 | 0.1485 | 0.118 | 0.2134 | 0.1583 |
+| base_monotonic | dB | extracted core | 0.07273 | 0.07191 | 0.07124 | 0.05371 | 0.0874 |
+| compression_hot | dB | extracted core |  |  |  |  | 0.4537 |
 | trip_first | dBm | schematic | -0.06779 to 0.3165 | 0.04764 to 0.3802 |  | -0.2254 to 0.2699 | 0.06091 to 0.4098 |
 | trip_second | dBm | schematic | 9.84 to 9.968 | 9.774 to 9.915 |  | 10.17 to 10.34 | 9.794 to 9.923 |
 | comparator_offset | mV | schematic | -5.019 to 4.696 | -3.994 to 4.398 |  | -3.86 to 4.204 | -5.306 to 5.269 |
 | detector_slope | mV/dB | schematic | 50.47 to 51.74 | 61.87 to 65.32 |  | 42.38 to 46.02 | 48.74 to 51.9 |
-| loop_vfb_step | mV | extracted core | -0.2097 to 0.3174 | -0.1079 to 0.1266 | -0.09906 to 0.1162 | -0.1129 to 0.1641 | -0.36 to 0.567 |
-| loop_iq_step | % | extracted core | -0.2509 to 0.3786 | -0.1555 to 0.1823 | -0.1426 to 0.1671 | -0.121 to 0.1755 | -0.5313 to 0.8322 |
-| loop_gain_step | dB | extracted core | -0.01366 to 0.02052 | -0.008848 to 0.01036 | -0.008541 to 0.009997 | -0.006439 to 0.009294 | -0.02595 to 0.04031 |
-| replica_ratio | % | extracted core | -13.41 to 37.93 | -28.23 to 27.62 | -27.21 to 27.06 | -20.4 to 22.74 | 14.25 to 93.77 |
-| base_step_min | dB | extracted core | 0.06996 to 0.1912 |  | 0.04711 to 0.1882 |  | 0.08902 to 0.2131 |
-| base_step_max | dB | extracted core | 0.0769 to 0.2456 |  | 0.03681 to 0.2531 |  | 0.08731 to 0.287 |
+| loop_vfb_step | mV | extracted core | -0.1762 to 0.2558 | -0.08595 to 0.09232 | -0.07883 to 0.08465 | -0.09211 to 0.1275 | -0.301 to 0.4587 |
+| loop_iq_step | % | extracted core | -0.2087 to 0.3036 | -0.1223 to 0.1315 | -0.112 to 0.1203 | -0.09793 to 0.1359 | -0.4367 to 0.6673 |
+| loop_gain_step | dB | extracted core | -0.01117 to 0.01631 | -0.00682 to 0.007334 | -0.006569 to 0.007063 | -0.005119 to 0.007129 | -0.02067 to 0.03177 |
+| replica_ratio | % | extracted core | -6.104 to 24.11 | -19.97 to 12.64 | -19.12 to 12.73 | -14.03 to 11.1 | 25.55 to 72.52 |
+| base_step_min | dB | extracted core | 0.07766 to 0.1715 |  | 0.05555 to 0.1655 |  | 0.08499 to 0.2077 |
+| base_step_max | dB | extracted core | 0.08158 to 0.2251 |  | 0.05374 to 0.2194 |  | 0.09308 to 0.2677 |
 
 calibration_range is the first base code at 12 dB on the code sweep, and calibration_step the step
-into it. At tt the p1db bench also gives 11.78 dBm of output P1dB with the loop off at equal
+into it. At tt the p1db bench also gives 11.79 dBm of output P1dB with the loop off at equal
 quiescent current (11.46 and 11.43 mA). At +3 dBm input and ff_cold the worst RF-path device is an
 output cascode at 1.880 V (Vds), then the detector's reference pair at 1.696 V and the driver at
 1.685 V (stress_top run, read per block with `measure.cli stress --under`). The stress_top row is
-set by the comparator's precharge pfet and the bias block's power-down inverter (1.9803 V).
+set by the bias block's power-down inverter (1.9802 V); at 0 dBm the comparator's precharge pfet
+reads the same 1.9802 V.
 
 | Drawn core (`signoff/pa_core.toml`, same run) | Limit | Figure |
 |---|---|---|
@@ -183,9 +187,10 @@ set by the comparator's precharge pfet and the bias block's power-down inverter 
 | Worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.153 ns |
 
 The flow's per-corner timing uses its one nominal parasitic extraction, and its fast Liberty
-corner is 1.95 V, below the IP's 1.98 V. The planted faults of the run were all caught: the output
-transformer's secondary taps swapped (gain row), the comparator sampled on the strobe cycle (logic
-bench) and the detector's reference pair at L = 2 um against 3 um (cal_gain row).
+corner is 1.95 V, below the IP's 1.98 V. Two planted faults of the run were caught: the output
+transformer's secondary taps swapped (gain row) and the comparator sampled on the strobe cycle (logic
+bench). The third, the detector's reference pair at L = 2 um against 3 um, is caught by the cal_gain
+row, which misses at ff_cold without it in this run, so it could not be judged (`signoff/pending`).
 
 ## Plots
 
@@ -206,12 +211,15 @@ and `scripts/plot_layout.py`), and each title names its source folder.
 ## Open items
 
 Everything that is not met stands in `signoff/pending`, the list that CI prints, with its reason:
-the two stress rows at ff_cold (1.9802 and 1.9803 V, devices across the rails), the P1dB extension
-with the drawn core (1.10 dB, 3.02 dB with the schematic core), the replica ratio and the core's
-output-pair ratio (the replica's Vds, design review T5), the model's calibrated expansion, and four
-design-review cases (gain flatness at the found code, VFB ripple, driver linearity at the second
-level, and the model's second step). A symmetric floorplan, a level-shifted replica and a model
-driver on the interstage two-port were each built and measured, and each broke a row that is met
-today. They are recorded in `doc/design_notes.md` and in rows V2 to V4 of the design review. The
-corner crossings outside CI are recorded in `doc/design_notes.md`; they predate the retuned path and
-the drawn core and were not run again.
+the two stress rows at ff_cold (1.9802 V, devices across the rails), the P1dB extension with the
+drawn core (1.095 dB, 2.98 dB with the schematic core), the replica ratio and the core's output-pair
+ratio (the replica's Vds, design review T5), the model's calibrated gain at ff_cold and its
+calibrated expansion, the planted detector fault that the calibrated-gain row cannot judge while it
+misses, and four design-review cases (gain flatness at the found code, VFB ripple, driver linearity
+at the second level, and the model's second step). The base-step rows are met in this run, but at
+other seeds a draw at ss_cold_lowrc reaches less than 12 dB at base code 31 (design notes). A
+symmetric floorplan, a level-shifted replica and a model driver on the interstage two-port were each
+built and measured, and each broke a row that is met today. They are recorded in
+`doc/design_notes.md` and in rows V2 to V4 of the design review. The corner crossings outside CI are
+recorded in `doc/design_notes.md`; they predate the retuned path and the drawn core and were not run
+again.

@@ -415,7 +415,22 @@ deck on the extracted netlist with the named elements edited by hand.
   seeds 2 and 3 (lowest 11.52 dB), against 1 and 1 of 60 with this core (lowest 11.89 dB). With a
   mismatch sigma of 0.57 to 0.75 dB on 13.36 dB, the base DAC's top at ss_cold_lowrc does not cover
   three sigma. This is the shortfall that the symmetric core met (Symmetric floorplan); it needs the
-  gain plan over the corners that the replica ratio also waits on, and the base_step rows stay open.
+  gain plan over the corners that the replica ratio also waits on. With the PD repair above the
+  draws moved again, and in the whole run of 7dbae09 every draw finds a code (0.056 to 0.268 dB at
+  three sigma), so the rows read as met there while the shortfall at other seeds stands.
+- **Calibrated gain of 13.16 dB at ff_cold, three sigma of 12 model samples** (whole run on a fresh
+  clone of 7dbae09), with the calibrated expansion at 2.25 dB at ss_cold and 1.88 dB at tt against
+  1.38 and 1.33 dB in the run of 5f985c3. The nominal runs hardly moved (12.58 against 12.59 dB at
+  ff_cold, expansion 0.542 against 0.533 dB at ss_cold), and the same model bench on the core of
+  548b8ad gives 13.12 and 13.25 dB at ff_cold at seeds 2 and 3, where this core gives 13.16 and
+  13.23 dB. At ss_cold, seeds 2 to 6 give 1.59 to 2.62 dB of expansion with this core and 1.34 to
+  1.93 dB with the earlier one, with means over the 60 samples of 0.70 and 0.65 dB. A 12-sample
+  three sigma moves by a few tenths of a dB from draw to draw, so both rows follow the draw: the
+  ff_cold calibrated gain has a sigma of about 0.19 dB on 12.6 dB and no margin under 13 dB at three
+  sigma. The loop's lift at the second level is 1 to 3% larger at codes 16 to 31 than before (tt:
+  72.4 against 70.3 mV at code 31), which is the one nominal change in the model's inputs. Both rows
+  stay open, and the planted detector fault, which the cal_gain row catches, cannot be judged while
+  that row misses.
 
 After these changes the bench settles in 12.0 to 18.2 ns over the five corners and both levels,
 with at most 1.9% overshoot, and the slowest edge is the rising one at ss_hot. On the schematic
