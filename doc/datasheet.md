@@ -72,6 +72,9 @@ settling cycles before the first strobe of each level.
 3. CAL_DONE rises two cycles after the last sample. A step that passes code 31 holds 31 and raises
    CAL_FAIL.
 
+The search sets the gain at the temperature and supply where it runs. With the codes held, the gain
+follows both, so the search must be run again after the temperature or the supply has moved.
+
 The second reference lies on the line through the two trip references in log terms (0.298 V for 0
 dBm and 0.900 V for 10 dBm out), which the trip rows hold to 0.6 dB at every corner with three-sigma
 offsets.
