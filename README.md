@@ -44,7 +44,7 @@ corner and mismatch sample. `doc/datasheet.md` has every row at every corner.
 | Small-signal gain at -20 dBm | >= 12 dB | 13.22 dB | ss_cold_lowrc | extracted core | met |
 | Compression at 6 dBm output | <= 1 dB | 0.18 dB | ss_hot | extracted core | met |
 | Output P1dB, loop on | >= 6 dBm | 12.88 dBm | tt | extracted core | met |
-| P1dB above loop off | >= 2 dB | 1.095 dB | tt | extracted core | open (2.98 dB with the schematic core) |
+| P1dB above loop off | >= 2 dB | 1.095 dB | tt | extracted core | open (2.98 dB with the schematic core: p1db bench with `--schematic`, tt, run of acb3bf7, whose schematic is unchanged since) |
 | PAE at P1dB (stretch) | >= 20 % | 25.3 % | tt | extracted core | met |
 | Supply current, mid codes | <= 13 mA | 10.55 mA | tt | extracted core | met |
 | Device stress at 0 dBm input | <= 1.98 V | 1.9802 V | ff_cold | extracted core | open |

@@ -215,7 +215,7 @@ and `scripts/plot_layout.py`), and each title names its source folder.
 
 Everything that is not met stands in `signoff/pending`, the list that CI prints, with its reason:
 the two stress rows at ff_cold (1.9802 V, devices across the rails), the P1dB extension with the
-drawn core (1.095 dB, 2.98 dB with the schematic core), the replica ratio and the core's output-pair
+drawn core (1.095 dB; 2.98 dB with the schematic core, p1db bench with `--schematic` on acb3bf7), the replica ratio and the core's output-pair
 ratio (the replica's Vds, design review T5), the model's calibrated gain at ff_cold and its
 calibrated expansion, the planted detector fault that the calibrated-gain row cannot judge while it
 misses, and four design-review cases (gain flatness at the found code, VFB ripple, driver linearity
